@@ -57,7 +57,7 @@ xmc VBPC VBPC q VDD sg13_lv_pmos w=1.667u l=0.13u ng=1
 * R_Q: drop of about 0.27 V at 27 uA = bleed source vdss (0.19 V) + 80 mV; rppd
 xrq VDD q VSS rppd w=1u l=40u
 
-*** S = tail drain + about the pair's Vdsat: a follower from VBNC at an eighth of the pair's density ***
+*** S = tail drain + about the pair's Vdsat: a follower from VBNC at 2/5 of the pair's density ***
 * MFC: 8 units of 10u/0.5u on VBNC (low Vgs), holds MF's drain about 0.2 V above S
 xmfc f1 VBNC VDD VSS sg13_lv_nmos w=80u l=0.5u ng=8
 * MF: 3 pair fingers (15u/0.13u) at about 60 uA: S = VBNC - Vgs = (VBNC - Vgs_pair) + dVgs(density 2.5:1),
@@ -68,11 +68,14 @@ xmf f1 VBNC s1 VSS sg13_lv_nmos w=15u l=0.13u ng=3
 xmn7 s1 VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=4
 
 *** VLO = S + Vgs of a switch at its full current density (X at the LO peak - 0.2 V = S) ***
-* S = 0.29 V at tt puts X at crossing at 0.35 V; body effect (X above S) leaves X at the peak 0.47 V
-* MP3: bleed unit copy (2 units, 50 uA); no cascode, VDD - VLO is 0.26 V at tt (0.07 V at ss_cold)
+* S = 0.25 V at tt (VLO 0.82 V) puts X at 0.46 V at the LO peak (gates 0.25 V up) and, in the transient,
+* X between 0.42 and 0.46 V over the LO cycle: C_X holds it through the 30 ps crossings, where the
+* quasi-static crossing level would be 0.29 V.
+* MP3: bleed unit copy (2 units, 50 uA); no cascode, VDD - VLO is about 0.38 V at tt, but only
+* about 0.1 V at ss_cold (0.07 V before S was lowered 40 mV), where it starves
 xmp3 VLO VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
-* MS: switch replica at 12.5 uA/um (4 um at 50 uA; the switch is 0.6 mA in 48 um), diode on S;
-* its Vds = Vgs lowers Vgs about 15 mV, the narrow finger raises it about 9 mV
+* MS: switch replica at 12.5 uA/um (one 4 um finger at 50 uA; the switch is 0.6 mA in 48 um of 3 um
+* fingers), diode on S; its Vds = Vgs lowers Vgs about 15 mV against the switch at Vds 0.3 V
 xms VLO VLO s1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * C_VLO: about 2 pF decoupling of the switch gate bias
 xclo VLO VSS cap_cmim w=36u l=36u

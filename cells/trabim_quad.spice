@@ -17,7 +17,8 @@ xrln GLN VLON VSS rhigh w=0.5u l=7u
 * Switches: 0.6 mA a pair after bleeding; 16 fingers of 3 um at minimum length (12.5 uA/um, moderate
 * inversion): X's conductance (14 mS at crossing) against the pair's output conductance sets how much
 * of the signal current reaches the loads, and the low density keeps Vdsat small for the 1.08 V corners;
-* 48 um gave 0.4 dB more gain than 24 um at tt and 1.4 dB at ss_hot, with the X-node pole near 7.6 GHz.
+* 36 um gave 0.23 dB more gain than 24 um at tt, 48 um 0.07 dB more than 36 um at tt and 0.2 dB at
+* ss_hot, with the X-node pole near 7.6 GHz.
 * Four separate instances, matched for LO rejection.
 * LO+ phase (gate net GLP): XP to OP and XN to ON.
 xm1 OP GLP XP VSS sg13_lv_nmos w=48u l=0.13u ng=16

@@ -53,3 +53,10 @@ signoff/trabim.toml, run by `signoff sim` while designing and by `make test` for
     integrated one: the spectra are named by plot (noise1, noise3, ...).
 11. **ngspice control-language traps met by the helpers**: `@dev[vdss]` inside a DC sweep gives only the
     last point; `$d` is not expanded inside `@n.x$d...`; `x$k.ifp` is read as a variable `k.ifp`.
+12. **The plan's port list gives trabim_load no VSS**, but an rppd has a third terminal, the substrate
+    under it. Fix: trabim_load's ports are OP ON VDD VSS; tying the resistors' substrate to VDD would have
+    put their parasitic capacitance on the wrong rail.
+13. **The plan's C_X budget does not fit its own sizes.** The 150 um pair's drains alone are about 98 fF at
+    Vds 0.35 V; with the switches' sources, the bleed cascode's drain and 20 fF of wiring the oppoint bench
+    reads 296 fF at tt (pole 7.7 GHz, since the wide switches also raise X's conductance). Not fixed in
+    this first cut; the pair's width and the switches are to be revisited when the core is drawn.
