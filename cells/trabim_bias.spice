@@ -71,8 +71,8 @@ xmn7 s1 VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=4
 * S = 0.25 V at tt (VLO 0.82 V) puts X at 0.46 V at the LO peak (gates 0.25 V up) and, in the transient,
 * X between 0.42 and 0.46 V over the LO cycle: C_X holds it through the 30 ps crossings, where the
 * quasi-static crossing level would be 0.29 V.
-* MP3: bleed unit copy (2 units, 50 uA); no cascode, VDD - VLO is about 0.38 V at tt, but only
-* about 0.1 V at ss_cold (0.07 V before S was lowered 40 mV), where it starves
+* MP3: bleed unit copy (2 units, 50 uA); no cascode, VDD - VLO is about 0.38 V at tt; at ss_cold
+* it was 0.07 V in the first cut, before S was lowered 40 mV (not measured since), and it starves there
 xmp3 VLO VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
 * MS: switch replica at 12.5 uA/um (one 4 um finger at 50 uA; the switch is 0.6 mA in 48 um of 3 um
 * fingers), diode on S; its Vds = Vgs lowers Vgs about 15 mV against the switch at Vds 0.3 V

@@ -60,3 +60,14 @@ signoff/trabim.toml, run by `signoff sim` while designing and by `make test` for
     Vds 0.35 V; with the switches' sources, the bleed cascode's drain and 20 fF of wiring the oppoint bench
     reads 296 fF at tt (pole 7.7 GHz, since the wide switches also raise X's conductance). Not fixed in
     this first cut; the pair's width and the switches are to be revisited when the core is drawn.
+14. **Coupling capacitors had their bottom plates on the gates.** cap_cmim's PLUS is the top plate; the
+    first cut wired PLUS to the RF and LO pins, which puts the bottom plate's substrate capacitance on the
+    switch and pair gates. Fix: MINUS (bottom) on the pin side in trabim_gm and trabim_quad. The
+    schematic models no plate parasitic, so no figure moved; extraction will see it.
+15. **Bench slips caught before a run**: a 0 V tie written `lop lop 0 0`, which ngspice reads as a 0 H
+    inductor (now a 0 V source), and a power transient that ended 4 ps before its measure window (signoff
+    fails a window cut short): the transient now runs to 13.3 ns.
+16. **A stub bias for the first core runs read the currents 12% low**: its diode-connected reference sat
+    at Vds = Vgs while the tails sit at 0.19 V, so the tail gave 1.32 mA, not 1.5 mA; the same error DR6
+    names. The stub was only for tuning the core; trabim_bias references the tail at its own Vds (b_eff
+    0.612 in the run).

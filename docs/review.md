@@ -18,7 +18,7 @@ is extracted yet: the core is not drawn.
 | DR4 switches in triode at the LO peaks | bench oppoint: X over one LO cycle, the on switch at the measured gate swing; rows dr4_x_min, dr4_x_max, dr4_switch_margin | gate swing about 0.25 V peak; X 0.379 to 0.474 V (at least 0.32, met; at most 0.44, missed at tt 0.460, ss_hot 0.474, ss_cold 0.474); switch Vds - Vdsat +174 mV at tt, +21 mV at ss_cold, -26 mV at ss_hot | open at the 1.08 V corners: next issue (corners) |
 | DR5 output swing at ss_cold | bench conversion at ss_cold | gain 12.6 dB at ss_cold (plan 11 to 14.5) | open: V_lim from the model bench and a transistor compression sweep at ss_cold are not built (model, datasheet) |
 | DR6 tail error on the switches | bench oppoint at crossing; rows dr6_b_eff, dr6_switch_current, dr6_tail_margin | b_eff 0.612 to 0.617; switch pair 0.565 to 0.579 mA; tail Vds - Vdsat 91 mV ss_cold, 43 ss_hot, 35 tt, 31 ff_cold, -27 ss_hot_rlow | open: b_eff is 2% high and the tail margin under the plan's 50 mV at four corners |
-| DR7 no stacked PMOS cascode diode | trabim_bias uses wide-swing mirrors only; bench oppoint prints every bias device's Vds - Vdsat; row dr7_bias_margin | least margin -22 mV tt, -46 ss_cold, -63 ss_hot, -16 ss_hot_rlow, +11 ff_cold (the reference cascode's pair finger, and the VLO branch's PMOS where VDD - VLO is under 0.1 V at ss) | open: next issue (corners) |
+| DR7 no stacked PMOS cascode diode | trabim_bias uses wide-swing mirrors only; bench oppoint prints every bias device's Vds - Vdsat; row dr7_bias_margin | least margin -22 mV tt and +11 ff_cold (MN2, the reference cascode's pair finger), -46 ss_cold and -63 ss_hot (MN4c, the cascode over the PMOS reference's feeder, in triode where VBP is low), -16 ss_hot_rlow (MN3) | open: next issue (corners) |
 | DR8 limiter with no cubic term | the model's self-test (IIP3 above +10 dBm with a3 = 0) and the extracted two-tone IIP3 at typical | - | not built: model and drawn core (signoff/pending: model, iip3_two_tone_extracted) |
 | DR9 faults that can do their job | [[fault]] lo_phase_swap in signoff/trabim.toml (fails spec:conversion_gain) | caught in the faults check of the run | partly: the bleed fault needs the model and the layout fault the drawn core (signoff/pending) |
 | DR10 core row at ss_hot, noise frequencies | bench gm: the core's transconductance biased by trabim_bias, row dr10_core_gm; bench noise: RF side at 2.44 GHz, loads and buffer at 20 MHz, each share printed, the figure printed as an estimate; row dr10_nf_rf_side | core 13.0 (ss_hot) to 15.1 mS (at least 13, met, 0.01 mS to spare at ss_hot); DSB noise figure estimate 5.4 to 7.3 dB, RF side alone 4.7 to 6.3 dB | handled; the core row moves to signoff/trabim_core.toml with the drawn core |
