@@ -1,8 +1,8 @@
 * Trabim transconductor with the switches steered (review findings DR1, DR3)
 * The gates GP/GN are driven about VRF by a differential DC voltage vd (ideal drivers behind the coupling
 * caps), OP/ON are held by ideal sources 0.39 V under VDD (the loads' drop at tt), and the switches are
-* held steered through VLOP/VLON (LO+ phase up 0.3 V, LO- phase down 0.3 V). The differential output current I(OP) - I(ON) is
-* fitted by i = a1 vd + a3 vd^3 (odd least squares, vd within +-25 mV, a third of the starvation onset)
+* held steered through VLOP/VLON (LO+ phase up 0.3 V, LO- phase down 0.3 V). The differential output
+* current I(OP) - I(ON) is fitted by i = a1 vd + a3 vd^3 (odd least squares, vd within +-25 mV, a third of the starvation onset)
 * and again with VLOP and VLON swapped, which must change its sign. Prints a1_ms, a3 (A/V^3), the
 * per-side switch current at vd = 0 and the IIP3 they imply: at the gates, sqrt(4/3 |a1/a3|), and in
 * available power of the 100 ohm source through k_in = v_gate/v_emf at 2.44 GHz, read on a second copy of
