@@ -1,45 +1,94 @@
-* Trabim two-tone intermodulation on transistors, with the LO running (second review of the plan, case 1)
-* Two RF tones of -30 dBm available power each, about 10 dB under the starvation onset (at tt, tones of
-* -25 and -32 dBm gave -7.2 and -7.7 dBm, so the products are close to, not purely, third-order), at
-* 2.44 and 2.46 GHz with the LO at 2.42 GHz: the IF tones are 20 and 40 MHz and the third-order product
-* 2 f2 - f1 = 2.48 GHz lands at 60 MHz (2 f1 - f2 falls on DC). All fit one 50 ns common period.
-* Prints im3_dbc, the 60 MHz product under the 40 MHz tone at the IF load, and
-* iip3_2t_dbm = P_in + (P_f2 - P_im3) / 2 in available power of the 100 ohm source per tone. The IF
-* transfer at 60 MHz against 40 MHz (the load pole, about -0.3 dB) is not taken out, so the figure reads
-* about 0.15 dB high. It sees the X-node and switch distortion that a DC fit of the transconductor misses.
+* Trabim two-tone intermodulation on transistors, LO running
+*******************************************************************************
+* twotone.sp   two-tone IIP3 and IM3 slope at the IF load
+*******************************************************************************
+* Tones at 2.44 and 2.45 GHz, LO at 2.42 GHz: IF tones at 20 and 30 MHz,
+* third-order products at 10 MHz (2 f1 - f2) and 40 MHz (2 f2 - f1). All fit
+* one 100 ns period (244, 245, 242 cycles) and no odd-order path below the
+* seventh lands on a product. Run at two levels 6 dB apart; the intercept is
+* read at the lower one, the slope between them.
 .include ../cells/trabim.spice
 .include lo_source.spice
 
+*---- conditions --------------------------------------------------------------
 .param vdd=1.2
-.param ptone_dbm=-30
+.param ptone_dbm=-34
 .param vtone={sqrt(8*100*1e-3*10**(ptone_dbm/10))}
-.param f1=2.44g f2=2.46g tset=5n tper=50n
+.param f1=2.44g f2=2.45g
 
-vdd vdd 0 {vdd}
-iref vdd iref 50u
-vrf1 srf 0 sin(0 {vtone} {f1})
-vrf2 srf2 srf sin(0 {vtone} {f2})
-erfp srfp 0 srf2 0 0.5
-erfn srfn 0 srf2 0 -0.5
-rsp srfp rfp 50
-rsn srfn rfn 50
-xlo lop lon lo_source
-rload ifp ifn 10k
-cload ifp ifn 1p
-xdut vdd 0 iref rfp rfn lop lon ifp ifn trabim
+*---- sources and load --------------------------------------------------------
+vdd   vdd   0     {vdd}
+iref  vdd   iref  50u
+* one EMF per tone, in series; ideal balun
+vrf1  srf   0     sin(0 {vtone} {f1})
+vrf2  srf2  srf   sin(0 {vtone} {f2})
+erfp  srfp  0     srf2  0  0.5
+erfn  srfn  0     srf2  0  -0.5
+rsp   srfp  rfp   50
+rsn   srfn  rfn   50
+xlo   lop   lon   lo_source
+rload ifp   ifn   10k
+cload ifp   ifn   1p
+xdut  vdd 0 iref rfp rfn lop lon ifp ifn trabim
 
-bf2c f2c 0 v={(v(ifp)-v(ifn))*cos(2*pi*40meg*(time-tset))}
-bf2s f2s 0 v={(v(ifp)-v(ifn))*sin(2*pi*40meg*(time-tset))}
-bi3c i3c 0 v={(v(ifp)-v(ifn))*cos(2*pi*60meg*(time-tset))}
-bi3s i3s 0 v={(v(ifp)-v(ifn))*sin(2*pi*60meg*(time-tset))}
+*---- Fourier products --------------------------------------------------------
+* settling 5 ns, then one 100 ns period
+bc10  c10   0  v={(v(ifp)-v(ifn))*cos(2*pi*10meg*(time-5n))}
+bs10  s10   0  v={(v(ifp)-v(ifn))*sin(2*pi*10meg*(time-5n))}
+bc20  c20   0  v={(v(ifp)-v(ifn))*cos(2*pi*20meg*(time-5n))}
+bs20  s20   0  v={(v(ifp)-v(ifn))*sin(2*pi*20meg*(time-5n))}
+bc30  c30   0  v={(v(ifp)-v(ifn))*cos(2*pi*30meg*(time-5n))}
+bs30  s30   0  v={(v(ifp)-v(ifn))*sin(2*pi*30meg*(time-5n))}
+bc40  c40   0  v={(v(ifp)-v(ifn))*cos(2*pi*40meg*(time-5n))}
+bs40  s40   0  v={(v(ifp)-v(ifn))*sin(2*pi*40meg*(time-5n))}
 
 .options method=gear reltol=1e-4 maxord=2
-.save v(f2c) v(f2s) v(i3c) v(i3s)
-.tran 2p 55n 0 2p
-.meas tran f2ci integ v(f2c) from=5n to=55n
-.meas tran f2si integ v(f2s) from=5n to=55n
-.meas tran i3ci integ v(i3c) from=5n to=55n
-.meas tran i3si integ v(i3s) from=5n to=55n
-.meas tran im3_dbc param='20*log10(sqrt(i3ci**2+i3si**2)/sqrt(f2ci**2+f2si**2))'
-.meas tran iip3_2t_dbm param='ptone_dbm - im3_dbc/2'
+
+*---- measures ----------------------------------------------------------------
+.control
+save v(c10) v(s10) v(c20) v(s20) v(c30) v(s30) v(c40) v(s40)
+* tone levels in dBm, 6 dB apart
+let plo = -34
+let phi = -28
+let pf = vector(2)
+let pim = vector(2)
+let k = 0
+foreach lvl -34 -28
+  alterparam ptone_dbm = $lvl
+  reset
+  tran 2p 105n 0 2p
+  meas tran ic10 integ v(c10) from=5n to=105n
+  meas tran is10 integ v(s10) from=5n to=105n
+  meas tran ic20 integ v(c20) from=5n to=105n
+  meas tran is20 integ v(s20) from=5n to=105n
+  meas tran ic30 integ v(c30) from=5n to=105n
+  meas tran is30 integ v(s30) from=5n to=105n
+  meas tran ic40 integ v(c40) from=5n to=105n
+  meas tran is40 integ v(s40) from=5n to=105n
+  * peak amplitudes, 2/T |integral|
+  let a10 = 2/100e-9*sqrt(ic10^2+is10^2)
+  let a20 = 2/100e-9*sqrt(ic20^2+is20^2)
+  let a30 = 2/100e-9*sqrt(ic30^2+is30^2)
+  let a40 = 2/100e-9*sqrt(ic40^2+is40^2)
+  * tone and product power, mean of the two, in dBV
+  let pf[$&k] = 10*log10((a20^2+a30^2)/2)
+  let pim[$&k] = 10*log10((a10^2+a40^2)/2)
+  let im3_lo_dbc = 20*log10(a10/a20)
+  let im3_hi_dbc = 20*log10(a40/a30)
+  echo "tone level $lvl dBm:"
+  print a20 a30 a10 a40 im3_lo_dbc im3_hi_dbc
+  destroy all
+  let k = k + 1
+end
+
+*---- figures -----------------------------------------------------------------
+let im3_dbc = pim[0] - pf[0]
+let tone_slope = (pf[1] - pf[0])/(phi - plo)
+let im3_slope = (pim[1] - pim[0])/(phi - plo)
+let iip3_hi_dbm = phi - (pim[1] - pf[1])/2
+let iip3_2t_dbm = plo - im3_dbc/2
+print im3_dbc tone_slope iip3_hi_dbm
+print im3_slope
+print iip3_2t_dbm
+.endc
 .end
