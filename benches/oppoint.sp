@@ -65,26 +65,92 @@ let vlo_v = v(vlo)
 let vrf_v = v(vrf)
 print b_eff itail_ma ibleed_ma isw_cross_ma isw_pair_ma tail_vds_v tail_margin_v pair_margin_v
 print bleed_margin_v casc_margin_v x_cross_v op_dc_v vlo_v vrf_v
-* Each bias device's Vds - Vdsat (DR7), and the least of them with the device's name.
+* Each bias device's Vds - Vdsat (DR7), and the least of them with the device's name. Not listed:
+* MST, the start-up device, off in operation, and MK2 to MK22, the inner segments of the long
+* diode MK, in triode by construction (MK1, its top segment, is listed).
 let bias_mn1_margin_v = abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss])
 let bias_mn2_margin_v = abs(@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss])
+let bias_mk1_margin_v = abs(@n.xdut.xbias.xmk1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmk1.nsg13_lv_nmos[vdss])
+let bias_mb_margin_v = abs(@n.xdut.xbias.xmb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmb.nsg13_lv_nmos[vdss])
+let bias_mt_margin_v = abs(@n.xdut.xbias.xmt.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmt.nsg13_lv_nmos[vdss])
+let bias_mtc_margin_v = abs(@n.xdut.xbias.xmtc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmtc.nsg13_lv_nmos[vdss])
+let bias_mts_margin_v = abs(@n.xdut.xbias.xmts.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmts.nsg13_lv_nmos[vdss])
+let bias_mr_margin_v = abs(@n.xdut.xbias.xmr.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmr.nsg13_lv_nmos[vdss])
+let bias_mq_margin_v = abs(@n.xdut.xbias.xmq.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmq.nsg13_lv_nmos[vdss])
+let bias_mqc_margin_v = abs(@n.xdut.xbias.xmqc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmqc.nsg13_lv_nmos[vdss])
+let bias_mpq_margin_v = abs(@n.xdut.xbias.xmpq.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpq.nsg13_lv_pmos[vdss])
+let bias_mpb_margin_v = abs(@n.xdut.xbias.xmpb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpb.nsg13_lv_pmos[vdss])
+let bias_mpr_margin_v = abs(@n.xdut.xbias.xmpr.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpr.nsg13_lv_pmos[vdss])
+let bias_mpw_margin_v = abs(@n.xdut.xbias.xmpw.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpw.nsg13_lv_pmos[vdss])
+let bias_mpl_margin_v = abs(@n.xdut.xbias.xmpl.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpl.nsg13_lv_pmos[vdss])
 let bias_mn3_margin_v = abs(@n.xdut.xbias.xmn3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn3.nsg13_lv_nmos[vdss])
 let bias_mn4_margin_v = abs(@n.xdut.xbias.xmn4.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn4.nsg13_lv_nmos[vdss])
-let bias_mn4c_margin_v = abs(@n.xdut.xbias.xmn4c.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn4c.nsg13_lv_nmos[vdss])
-let bias_mn5_margin_v = abs(@n.xdut.xbias.xmn5.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn5.nsg13_lv_nmos[vdss])
-let bias_mn7_margin_v = abs(@n.xdut.xbias.xmn7.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn7.nsg13_lv_nmos[vdss])
-let bias_mf_margin_v = abs(@n.xdut.xbias.xmf.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmf.nsg13_lv_nmos[vdss])
-let bias_mfc_margin_v = abs(@n.xdut.xbias.xmfc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmfc.nsg13_lv_nmos[vdss])
-let bias_ms_margin_v = abs(@n.xdut.xbias.xms.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xms.nsg13_lv_nmos[vdss])
 let bias_mp1_margin_v = abs(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss])
 let bias_mp2_margin_v = abs(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss])
-let bias_mp3_margin_v = abs(@n.xdut.xbias.xmp3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmp3.nsg13_lv_pmos[vdss])
 let bias_mc_margin_v = abs(@n.xdut.xbias.xmc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmc.nsg13_lv_pmos[vdss])
+let bias_mn5_margin_v = abs(@n.xdut.xbias.xmn5.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn5.nsg13_lv_nmos[vdss])
+let bias_mw_margin_v = abs(@n.xdut.xbias.xmw.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmw.nsg13_lv_nmos[vdss])
+let bias_mfc_margin_v = abs(@n.xdut.xbias.xmfc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmfc.nsg13_lv_nmos[vdss])
+let bias_mf_margin_v = abs(@n.xdut.xbias.xmf.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmf.nsg13_lv_nmos[vdss])
+let bias_mn7_margin_v = abs(@n.xdut.xbias.xmn7.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmn7.nsg13_lv_nmos[vdss])
+let bias_ms_margin_v = abs(@n.xdut.xbias.xms.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xms.nsg13_lv_nmos[vdss])
 let bias_margin_min_v = bias_mn1_margin_v
 set bias_margin_least = mn1
 if bias_mn2_margin_v < bias_margin_min_v
   let bias_margin_min_v = bias_mn2_margin_v
   set bias_margin_least = mn2
+end
+if bias_mk1_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mk1_margin_v
+  set bias_margin_least = mk1
+end
+if bias_mb_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mb_margin_v
+  set bias_margin_least = mb
+end
+if bias_mt_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mt_margin_v
+  set bias_margin_least = mt
+end
+if bias_mtc_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mtc_margin_v
+  set bias_margin_least = mtc
+end
+if bias_mts_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mts_margin_v
+  set bias_margin_least = mts
+end
+if bias_mr_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mr_margin_v
+  set bias_margin_least = mr
+end
+if bias_mq_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mq_margin_v
+  set bias_margin_least = mq
+end
+if bias_mqc_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mqc_margin_v
+  set bias_margin_least = mqc
+end
+if bias_mpq_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mpq_margin_v
+  set bias_margin_least = mpq
+end
+if bias_mpb_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mpb_margin_v
+  set bias_margin_least = mpb
+end
+if bias_mpr_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mpr_margin_v
+  set bias_margin_least = mpr
+end
+if bias_mpw_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mpw_margin_v
+  set bias_margin_least = mpw
+end
+if bias_mpl_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mpl_margin_v
+  set bias_margin_least = mpl
 end
 if bias_mn3_margin_v < bias_margin_min_v
   let bias_margin_min_v = bias_mn3_margin_v
@@ -94,30 +160,6 @@ if bias_mn4_margin_v < bias_margin_min_v
   let bias_margin_min_v = bias_mn4_margin_v
   set bias_margin_least = mn4
 end
-if bias_mn4c_margin_v < bias_margin_min_v
-  let bias_margin_min_v = bias_mn4c_margin_v
-  set bias_margin_least = mn4c
-end
-if bias_mn5_margin_v < bias_margin_min_v
-  let bias_margin_min_v = bias_mn5_margin_v
-  set bias_margin_least = mn5
-end
-if bias_mn7_margin_v < bias_margin_min_v
-  let bias_margin_min_v = bias_mn7_margin_v
-  set bias_margin_least = mn7
-end
-if bias_mf_margin_v < bias_margin_min_v
-  let bias_margin_min_v = bias_mf_margin_v
-  set bias_margin_least = mf
-end
-if bias_mfc_margin_v < bias_margin_min_v
-  let bias_margin_min_v = bias_mfc_margin_v
-  set bias_margin_least = mfc
-end
-if bias_ms_margin_v < bias_margin_min_v
-  let bias_margin_min_v = bias_ms_margin_v
-  set bias_margin_least = ms
-end
 if bias_mp1_margin_v < bias_margin_min_v
   let bias_margin_min_v = bias_mp1_margin_v
   set bias_margin_least = mp1
@@ -126,16 +168,38 @@ if bias_mp2_margin_v < bias_margin_min_v
   let bias_margin_min_v = bias_mp2_margin_v
   set bias_margin_least = mp2
 end
-if bias_mp3_margin_v < bias_margin_min_v
-  let bias_margin_min_v = bias_mp3_margin_v
-  set bias_margin_least = mp3
-end
 if bias_mc_margin_v < bias_margin_min_v
   let bias_margin_min_v = bias_mc_margin_v
   set bias_margin_least = mc
 end
-print bias_mn1_margin_v bias_mn2_margin_v bias_mn3_margin_v bias_mn4_margin_v bias_mn4c_margin_v bias_mn5_margin_v bias_mn7_margin_v
-print bias_mf_margin_v bias_mfc_margin_v bias_ms_margin_v bias_mp1_margin_v bias_mp2_margin_v bias_mp3_margin_v bias_mc_margin_v
+if bias_mn5_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mn5_margin_v
+  set bias_margin_least = mn5
+end
+if bias_mw_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mw_margin_v
+  set bias_margin_least = mw
+end
+if bias_mfc_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mfc_margin_v
+  set bias_margin_least = mfc
+end
+if bias_mf_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mf_margin_v
+  set bias_margin_least = mf
+end
+if bias_mn7_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_mn7_margin_v
+  set bias_margin_least = mn7
+end
+if bias_ms_margin_v < bias_margin_min_v
+  let bias_margin_min_v = bias_ms_margin_v
+  set bias_margin_least = ms
+end
+print bias_mn1_margin_v bias_mn2_margin_v bias_mk1_margin_v bias_mb_margin_v bias_mt_margin_v bias_mtc_margin_v bias_mts_margin_v
+print bias_mr_margin_v bias_mq_margin_v bias_mqc_margin_v bias_mpq_margin_v bias_mpb_margin_v bias_mpr_margin_v bias_mpw_margin_v
+print bias_mpl_margin_v bias_mn3_margin_v bias_mn4_margin_v bias_mp1_margin_v bias_mp2_margin_v bias_mc_margin_v bias_mn5_margin_v
+print bias_mw_margin_v bias_mfc_margin_v bias_mf_margin_v bias_mn7_margin_v bias_ms_margin_v
 echo "least bias margin: device $bias_margin_least"
 print bias_margin_min_v
 * X-node admittance at 2.44 GHz, one side of the differential mode: Y = i / (v_d / 2), i = 0.5.

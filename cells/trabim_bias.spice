@@ -1,85 +1,118 @@
-* trabim_bias - bias block of the Trabim 2.4 GHz Gilbert-cell mixer (IHP SG13G2, sg13_lv, 1.2 V)
-*
-* All currents come from IREF (50 uA); no feedback amplifier, no self-biased loop: every copy
-* is fed from VBN, VBNC (IREF's own branch) or the PMOS reference (fed from VBN, VBNC).
-* Units: NMOS tail unit 10u/0.5u at 25 uA, pair finger 5u/0.13u at 50 uA, switch at 12.5 uA/um,
-* PMOS bleed unit 10u/0.5u at 25 uA, PMOS bleed cascode at 15 uA/um (60u/0.13u at 0.9 mA).
-*
-* NMOS reference: IREF -> VBNC -> R_E -> VBN -> MN2 -> n1 -> MN1, a wide-swing cascode whose
-* cascode bias is the drop on R_E. MN1 is a tail replica and MN2 a pair finger, so n1 =
-* VBNC - Vgs_pair: VBNC is exactly the pair's gate bias, and VRF is VBNC through an rhigh.
-* Tail drain level T = VBN + I*R_E - Vgs_pair; VBN - Vgs_pair (tail unit less pair finger)
-* stays within 20 mV over corners, so T moves with R_E only (rppd +-10%: about +-30 mV).
-* Every NMOS copy that must sit at the tail's Vds (MN1, MN3) has a pair finger on VBNC above
-* it, as the tail has the pair; so the bleed/tail ratio is set by finger count at every corner.
-* Channel-length modulation of the L = 0.13 pair: no pair replica is a diode. Each runs at
-* Vds 0.15 to 0.2 V (MN2 in the LV cascode, MN4 under an L = 0.5 cascode on VBNC), as the pair
-* does (0.15 to 0.3 V): n3 sits within 3 mV of the real tail drain, n1 within 8 mV.
-*
+*******************************************************************************
+* trabim_bias.spice   Trabim bias, tail level tracking the tail's Vdsat
+*******************************************************************************
+* IREF 50 uA in; about 0.31 mA in all at tt. Units: NMOS 10u/0.5u at 25 uA,
+* pair finger 5u/0.13u at 50 uA, switch finger 3u/0.13u at 37.5 uA, PMOS
+* 10u/0.5u at 25 uA, bleed cascode at 15 uA/um. Mirror copies use whole
+* fingers of the unit's width: in this kit a 5 um finger carries 25 % less
+* per um than a 10 um one, and the ratio moves over corners.
+* Tail level T = (GB - Vgs of MN2) + 25 mV; GB - Vgs(MN2) is a Vgs difference
+* at a density ratio, so T follows the tail's Vdsat (PSP vdss) within 6 mV.
 .subckt trabim_bias VDD VSS IREF VBN VBNC VBP VBPC VRF VLO
 
-*** NMOS reference (IREF, 50 uA) ***
-* R_IN: IREF enters VBNC through a short rppd (a port cannot be tied to another without a device)
-xrin IREF VBNC VSS rppd w=1u l=0.5u
-* R_E: I*R_E = T + Vgs_pair - VBN = 0.19 + 0.55 - 0.33 V at 50 uA; rppd for a small tc
-xre VBNC VBN VSS rppd w=1u l=32.7u
-* MN2: one pair finger at 50 uA (the pair's density), so n1 = VBNC - Vgs_pair = tail drain;
-* its Vds = VBN - n1 is only 0.15 V (PSP vdss 0.17 V at tt): it shifts n1 by a few mV, not the copies
-xmn2 VBN VBNC n1 VSS sg13_lv_nmos w=5u l=0.13u ng=1
-* MN1: tail replica, 2 units of 10u/0.5u at 25 uA each, drain at the tail's Vds (n1)
-xmn1 n1 VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2
+*---- VBN: tail unit at 25 uA at the tail's Vds -------------------------------
+* IREF in
+xrin  IREF  VBN   VSS   rppd                w=1u     l=0.5u
+* tail replica, 2 units, drain n1
+xmn1  n1    VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
+* cascode at 1/8 unit density, low vdss
+xmn2  VBN   gb    n1    VSS  sg13_lv_nmos  w=160u   l=0.5u  ng=16
+* MN1 sits 25 mV under the tail's Vds so that MN2 stays saturated at ss_hot.
+* MK takes the 2.4 % that this adds to the tails out of IREF: one long
+* diode of 22 unit segments (1.2 uA), whose ratio to the unit holds 7 %.
+xmk1  VBN   VBN   k1    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk2  k1    VBN   k2    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk3  k2    VBN   k3    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk4  k3    VBN   k4    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk5  k4    VBN   k5    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk6  k5    VBN   k6    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk7  k6    VBN   k7    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk8  k7    VBN   k8    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk9  k8    VBN   k9    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk10 k9    VBN   k10   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk11 k10   VBN   k11   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk12 k11   VBN   k12   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk13 k12   VBN   k13   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk14 k13   VBN   k14   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk15 k14   VBN   k15   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk16 k15   VBN   k16   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk17 k16   VBN   k17   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk18 k17   VBN   k18   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk19 k18   VBN   k19   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk20 k19   VBN   k20   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk21 k20   VBN   k21   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmk22 k21   VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+* start-up, off in operation
+xmst  VDD   VBN   gb    VSS  sg13_lv_nmos  w=1u     l=2u    ng=1
 
-*** VRF: VBNC through an rhigh low-pass (no DC load, so VRF = VBNC) ***
-* R_iso: about 50 kohm with the VRF cap keeps RF residue off the reference and IREF noise off the pair
-xriso VBNC VRF VSS rhigh w=0.5u l=18u
-* C_VRF: about 2 pF decoupling of the pair's gate bias
-xcrf VRF VSS cap_cmim w=36u l=36u
+*---- GB: Vdsat reference ---------------------------------------------------
+* diode, 12.5 uA; L = 0.35 tilts GB up at the cold corners
+xmb   gb    gb    VSS   VSS  sg13_lv_nmos  w=2u     l=0.35u ng=1
 
-*** NMOS copy of IREF that feeds the PMOS reference (50 uA) ***
-* MN3: tail replica (2 units on VBN); its drain n3 must equal the tail drain for an exact bleed/tail ratio
-xmn3 n3 VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2
-* MN4: pair finger on VBNC, so n3 = VBNC - Vgs_pair as the real tail drain
-xmn4 n4 VBNC n3 VSS sg13_lv_nmos w=5u l=0.13u ng=1
-* MN4c: L = 0.5 cascode (2 units) on VBNC: n4 = VBNC - Vgs_unit = T + 0.22 V, the pair's own Vds
-xmn4c VBP VBNC n4 VSS sg13_lv_nmos w=20u l=0.5u ng=2
+*---- VBNC, VRF: pair gate bias ---------------------------------------------
+* follower from GB, deep weak inversion: t = n1 + 45 mV
+xmt   dt    gb    t     VSS  sg13_lv_nmos  w=600u   l=1u    ng=60
+* follower cascode
+xmtc  VDD   VBNC  dt    VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
+* t sink, 2 units
+xmts  t     VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
+* pair finger, 37.5 uA: VBNC = t + Vgs of the pair
+xmr   VBNC  VBNC  t     VSS  sg13_lv_nmos  w=5u     l=0.13u ng=1
+* VRF low-pass, about 50 kohm
+xriso VBNC  VRF   VSS   rhigh               w=0.5u   l=18u
+* VRF decoupling, 2 pF
+xcrf  VRF   VSS   cap_cmim                  w=36u    l=36u
 
-*** PMOS reference (wide-swing, 50 uA) ***
-* MP1: 2 bleed units of 10u/0.5u at 25 uA each (bleed = 36 units: 18/30 of the 60-unit tail)
-xmp1 p1 VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
-* MP2: cascode at the bleed cascode's density (15 uA/um), so p1 = VBPC + |Vgs_casc| = bleed source drain
-xmp2 VBP VBPC p1 VDD sg13_lv_pmos w=3.333u l=0.13u ng=1
+*---- feeder: unit copy at n1 into a PMOS mirror ----------------------------
+* unit copy
+xmq   yq    VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+* cascode at MN2's density: yq = n1
+xmqc  vq    gb    yq    VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
+* PMOS diode, 3.1 uA a finger
+xmpq  vq    vq    VDD   VDD  sg13_lv_pmos  w=80u    l=1u    ng=8
+* to MB, 4 fingers
+xmpb  gb    vq    VDD   VDD  sg13_lv_pmos  w=40u    l=1u    ng=4
+* to MR, 12 fingers
+xmpr  VBNC  vq    VDD   VDD  sg13_lv_pmos  w=120u   l=1u    ng=12
+* to MW, 2 fingers
+xmpw  vw    vq    VDD   VDD  sg13_lv_pmos  w=20u    l=1u    ng=2
+* to MS, 12 fingers
+xmpl  VLO   vq    VDD   VDD  sg13_lv_pmos  w=120u   l=1u    ng=12
 
-*** VBPC = VDD - 0.27 V - |Vgs_casc| (about 27 uA) ***
-* MN5: one tail unit on VBN, 25 uA sink (27 uA at its Vds of 0.26 V)
-xmn5 VBPC VBN VSS VSS sg13_lv_nmos w=10u l=0.5u ng=1
-* MC: bleed-cascode replica at 15 uA/um (1.667u at 25 uA), diode-connected
-xmc VBPC VBPC q VDD sg13_lv_pmos w=1.667u l=0.13u ng=1
-* R_Q: drop of about 0.27 V at 27 uA = bleed source vdss (0.19 V) + 80 mV; rppd
-xrq VDD q VSS rppd w=1u l=40u
+*---- VBP: PMOS bleed reference, wide swing ----------------------------------
+* tail replica, 2 units
+xmn3  n3    VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
+* pair finger: n3 = tail drain
+xmn4  VBP   VBNC  s4    VSS  sg13_lv_nmos  w=5u     l=0.13u ng=1
+* 26 mV: the real pair runs at Vds 0.1 V at crossing, MN4 at 0.3 to 0.6 V
+xr4   s4    n3    VSS   rppd                w=1u     l=2u
+* bleed replica, 2 units
+xmp1  p1    VBP   VDD   VDD  sg13_lv_pmos  w=20u    l=0.5u  ng=2
+* bleed cascode replica; 3.8 um matches the 10 um fingers' Vgs
+xmp2  VBP   VBPC  p1    VDD  sg13_lv_pmos  w=3.8u   l=0.13u ng=1
 
-*** S = tail drain + about the pair's Vdsat: a follower from VBNC at 2/5 of the pair's density ***
-* MFC: 8 units of 10u/0.5u on VBNC (low Vgs), holds MF's drain about 0.2 V above S
-xmfc f1 VBNC VDD VSS sg13_lv_nmos w=80u l=0.5u ng=8
-* MF: 3 pair fingers (15u/0.13u) at about 60 uA: S = VBNC - Vgs = (VBNC - Vgs_pair) + dVgs(density 2.5:1),
-* so S tracks the tail drain, and dVgs (about 0.07 V at tt) moves with temperature as the pair's Vdsat
-* does; 3 fingers, not 10, put X about 40 mV lower, for the switches' headroom at 1.08 V
-xmf f1 VBNC s1 VSS sg13_lv_nmos w=15u l=0.13u ng=3
-* MN7: 4 tail units on VBN (about 105 uA) sink the follower and the 50 uA of the VLO branch
-xmn7 s1 VBN VSS VSS sg13_lv_nmos w=40u l=0.5u ng=4
+*---- VBPC: bleed cascode gate ----------------------------------------------
+* diode: VDD - VBPC = bleed cascode Vgs + bleed Vsd
+xmc   VBPC  VBPC  VDD   VDD  sg13_lv_pmos  w=0.35u  l=0.13u ng=1
+* sink, 25 uA in weak inversion: VBPC is 0.14 V at ss_hot
+xmn5  VBPC  vw    VSS   VSS  sg13_lv_nmos  w=160u   l=1u    ng=16
+* its diode, 6.25 uA
+xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
 
-*** VLO = S + Vgs of a switch at its full current density (X at the LO peak - 0.2 V = S) ***
-* S = 0.25 V at tt (VLO 0.82 V) puts X at 0.46 V at the LO peak (gates 0.25 V up) and, in the transient,
-* X between 0.42 and 0.46 V over the LO cycle: C_X holds it through the 30 ps crossings, where the
-* quasi-static crossing level would be 0.29 V.
-* MP3: bleed unit copy (2 units, 50 uA); no cascode, VDD - VLO is about 0.38 V at tt; at ss_cold
-* it was 0.07 V in the first cut, before S was lowered 40 mV (not measured since), and it starves there
-xmp3 VLO VBP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2
-* MS: switch replica at 12.5 uA/um (one 4 um finger at 50 uA; the switch is 0.6 mA in 48 um of 3 um
-* fingers), diode on S; its Vds = Vgs lowers Vgs about 15 mV against the switch at Vds 0.3 V
-xms VLO VLO s1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-* C_VLO: about 2 pF decoupling of the switch gate bias
-xclo VLO VSS cap_cmim w=36u l=36u
+*---- VLO: S + Vgs of a switch finger ----------------------------------------
+* S follower cascode, 8 units
+xmfc  f1    VBNC  VDD   VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
+* S follower, 2 pair fingers at 20 uA each; the S knob
+xmf   f1    VBNC  s1    VSS  sg13_lv_nmos  w=10u    l=0.13u ng=2
+* S sink, 3 units
+xmn7  s1    VBN   VSS   VSS  sg13_lv_nmos  w=30u    l=0.5u  ng=3
+* switch finger at 12.5 uA/um
+xms   VLO   VLO   s1    VSS  sg13_lv_nmos  w=3u     l=0.13u ng=1
+* VLO decoupling, 2 pF
+xclo  VLO   VSS   cap_cmim                  w=36u    l=36u
 
-* C_VBN: about 2 pF decoupling of the tail and sink gates
-xcbn VBN VSS cap_cmim w=36u l=36u
+*---- VBN decoupling ----------------------------------------------------------
+* 2 pF
+xcbn  VBN   VSS   cap_cmim                  w=36u    l=36u
+
 .ends trabim_bias
