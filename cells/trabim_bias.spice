@@ -6,8 +6,9 @@
 * 10u/0.5u at 25 uA, bleed cascode at 15 uA/um. Mirror copies use whole
 * fingers of the unit's width: in this kit a 5 um finger carries 25 % less
 * per um than a 10 um one, and the ratio moves over corners.
-* Tail level T = (GB - Vgs of MN2) + 25 mV; GB - Vgs(MN2) is a Vgs difference
-* at a density ratio, so T follows the tail's Vdsat (PSP vdss) within 6 mV.
+* n1 = GB - Vgs(MN2) and t = GB - Vgs(MT) are Vgs differences at density
+* ratios; the tail sits at t + Vgs(MR) - Vgs(pair), 51 to 57 mV above its
+* Vdsat (PSP vdss) at every corner, and 14 to 32 mV above n1.
 .subckt trabim_bias VDD VSS IREF VBN VBNC VBP VBPC VRF VLO
 
 *---- VBN: tail unit at 25 uA at the tail's Vds -------------------------------
@@ -17,9 +18,9 @@ xrin  IREF  VBN   VSS   rppd                w=1u     l=0.5u
 xmn1  n1    VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
 * cascode at 1/8 unit density, low vdss
 xmn2  VBN   gb    n1    VSS  sg13_lv_nmos  w=160u   l=0.5u  ng=16
-* MN1 sits 25 mV under the tail's Vds so that MN2 stays saturated at ss_hot.
-* MK takes the 2.4 % that this adds to the tails out of IREF: one long
-* diode of 22 unit segments (1.2 uA), whose ratio to the unit holds 7 %.
+* MN1 sits 14 to 32 mV under the tail's Vds so that MN2 stays saturated at
+* ss_hot. MK takes the 2.2 % that this adds to the tails out of IREF: one
+* long diode of 22 unit segments, 1.08 uA within 1 % over corners.
 xmk1  VBN   VBN   k1    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 xmk2  k1    VBN   k2    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 xmk3  k2    VBN   k3    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
@@ -50,7 +51,7 @@ xmst  VDD   VBN   gb    VSS  sg13_lv_nmos  w=1u     l=2u    ng=1
 xmb   gb    gb    VSS   VSS  sg13_lv_nmos  w=2u     l=0.35u ng=1
 
 *---- VBNC, VRF: pair gate bias ---------------------------------------------
-* follower from GB, deep weak inversion: t = n1 + 45 mV
+* follower from GB, deep weak inversion: t = n1 + 72 to 99 mV
 xmt   dt    gb    t     VSS  sg13_lv_nmos  w=600u   l=1u    ng=60
 * follower cascode
 xmtc  VDD   VBNC  dt    VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
@@ -84,7 +85,7 @@ xmpl  VLO   vq    VDD   VDD  sg13_lv_pmos  w=120u   l=1u    ng=12
 xmn3  n3    VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
 * pair finger: n3 = tail drain
 xmn4  VBP   VBNC  s4    VSS  sg13_lv_nmos  w=5u     l=0.13u ng=1
-* 26 mV: the real pair runs at Vds 0.1 V at crossing, MN4 at 0.3 to 0.6 V
+* 30 mV: the pair runs at Vds 0.1 V at crossing, MN4 at 0.3 to 0.6 V
 xr4   s4    n3    VSS   rppd                w=1u     l=2u
 * bleed replica, 2 units
 xmp1  p1    VBP   VDD   VDD  sg13_lv_pmos  w=20u    l=0.5u  ng=2
@@ -94,7 +95,7 @@ xmp2  VBP   VBPC  p1    VDD  sg13_lv_pmos  w=3.8u   l=0.13u ng=1
 *---- VBPC: bleed cascode gate ----------------------------------------------
 * diode: VDD - VBPC = bleed cascode Vgs + bleed Vsd
 xmc   VBPC  VBPC  VDD   VDD  sg13_lv_pmos  w=0.35u  l=0.13u ng=1
-* sink, 25 uA in weak inversion: VBPC is 0.14 V at ss_hot
+* sink, 22 to 34 uA in weak inversion: VBPC is 0.15 V at ss_hot
 xmn5  VBPC  vw    VSS   VSS  sg13_lv_nmos  w=160u   l=1u    ng=16
 * its diode, 6.25 uA
 xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
@@ -102,7 +103,7 @@ xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
 *---- VLO: S + Vgs of a switch finger ----------------------------------------
 * S follower cascode, 8 units
 xmfc  f1    VBNC  VDD   VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
-* S follower, 2 pair fingers at 20 uA each; the S knob
+* S follower, 2 pair fingers at 22 uA each; S knob, +20 mV a finger
 xmf   f1    VBNC  s1    VSS  sg13_lv_nmos  w=10u    l=0.13u ng=2
 * S sink, 3 units
 xmn7  s1    VBN   VSS   VSS  sg13_lv_nmos  w=30u    l=0.5u  ng=3
