@@ -7,7 +7,7 @@
 * fingers of the unit's width: in this kit a 5 um finger carries 25 % less
 * per um than a 10 um one, and the ratio moves over corners.
 * n1 = GB - Vgs(MN2) and t = GB - Vgs(MT) are Vgs differences at density
-* ratios; the tail sits at t + Vgs(MR) - Vgs(pair), 51 to 57 mV above its
+* ratios; the tail sits at t + Vgs(MR) - Vgs(pair), 50 to 54 mV above its
 * Vdsat (PSP vdss) at every corner, and 14 to 32 mV above n1.
 .subckt trabim_bias VDD VSS IREF VBN VBNC VBP VBPC VRF VLO
 
@@ -47,8 +47,8 @@ xmk22 k21   VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 xmst  VDD   VBN   gb    VSS  sg13_lv_nmos  w=1u     l=2u    ng=1
 
 *---- GB: Vdsat reference ---------------------------------------------------
-* diode, 12.5 uA; L = 0.35 tilts GB up at the cold corners
-xmb   gb    gb    VSS   VSS  sg13_lv_nmos  w=2u     l=0.35u ng=1
+* diode, 12.5 uA; L = 0.3 tilts GB up at the cold corners
+xmb   gb    gb    VSS   VSS  sg13_lv_nmos  w=2.2u   l=0.3u  ng=1
 
 *---- VBNC, VRF: pair gate bias ---------------------------------------------
 * follower from GB, deep weak inversion: t = n1 + 72 to 99 mV
