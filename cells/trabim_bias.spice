@@ -103,7 +103,8 @@ xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
 *---- VLO: S + Vgs of a switch finger ----------------------------------------
 * S follower cascode, 8 units
 xmfc  f1    VBNC  VDD   VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
-* S follower, 2 pair fingers at 22 uA each; S knob, +20 mV a finger
+* S follower, 2 pair fingers at 22 uA each; S knob: 1, 2, 3 fingers
+* put S at T + 40, 70, 85 mV
 xmf   f1    VBNC  s1    VSS  sg13_lv_nmos  w=10u    l=0.13u ng=2
 * S sink, 3 units
 xmn7  s1    VBN   VSS   VSS  sg13_lv_nmos  w=30u    l=0.5u  ng=3
