@@ -46,11 +46,11 @@ xmk22 k21   VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 * start-up, off in operation
 xmst  VDD   VBN   gb    VSS  sg13_lv_nmos  w=1u     l=2u    ng=1
 
-*---- GB: Vdsat reference ---------------------------------------------------
+*---- GB: Vdsat reference -----------------------------------------------------
 * diode, 12.5 uA; L = 0.3 tilts GB up at the cold corners
 xmb   gb    gb    VSS   VSS  sg13_lv_nmos  w=2.2u   l=0.3u  ng=1
 
-*---- VBNC, VRF: pair gate bias ---------------------------------------------
+*---- VBNC, VRF: pair gate bias -----------------------------------------------
 * follower from GB, deep weak inversion: t = n1 + 72 to 99 mV
 xmt   dt    gb    t     VSS  sg13_lv_nmos  w=600u   l=1u    ng=60
 * follower cascode
@@ -64,7 +64,7 @@ xriso VBNC  VRF   VSS   rhigh               w=0.5u   l=18u
 * VRF decoupling, 2 pF
 xcrf  VRF   VSS   cap_cmim                  w=36u    l=36u
 
-*---- feeder: unit copy at n1 into a PMOS mirror ----------------------------
+*---- feeder: unit copy at n1 into a PMOS mirror ------------------------------
 * unit copy
 xmq   yq    VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 * cascode at MN2's density: yq = n1
@@ -80,7 +80,7 @@ xmpw  vw    vq    VDD   VDD  sg13_lv_pmos  w=20u    l=1u    ng=2
 * to MS, 12 fingers
 xmpl  VLO   vq    VDD   VDD  sg13_lv_pmos  w=120u   l=1u    ng=12
 
-*---- VBP: PMOS bleed reference, wide swing ----------------------------------
+*---- VBP: PMOS bleed reference, wide swing -----------------------------------
 * tail replica, 2 units
 xmn3  n3    VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
 * pair finger: n3 = tail drain
@@ -92,7 +92,7 @@ xmp1  p1    VBP   VDD   VDD  sg13_lv_pmos  w=20u    l=0.5u  ng=2
 * bleed cascode replica; 3.8 um matches the 10 um fingers' Vgs
 xmp2  VBP   VBPC  p1    VDD  sg13_lv_pmos  w=3.8u   l=0.13u ng=1
 
-*---- VBPC: bleed cascode gate ----------------------------------------------
+*---- VBPC: bleed cascode gate ------------------------------------------------
 * diode: VDD - VBPC = bleed cascode Vgs + bleed Vsd
 xmc   VBPC  VBPC  VDD   VDD  sg13_lv_pmos  w=0.35u  l=0.13u ng=1
 * sink, 22 to 34 uA in weak inversion: VBPC is 0.15 V at ss_hot
@@ -100,7 +100,7 @@ xmn5  VBPC  vw    VSS   VSS  sg13_lv_nmos  w=160u   l=1u    ng=16
 * its diode, 6.25 uA
 xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
 
-*---- VLO: S + Vgs of a switch finger ----------------------------------------
+*---- VLO: S + Vgs of a switch finger -----------------------------------------
 * S follower cascode, 8 units
 xmfc  f1    VBNC  VDD   VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
 * S follower, 2 pair fingers at 22 uA each; S knob: 1, 2, 3 fingers
