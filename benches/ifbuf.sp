@@ -62,7 +62,7 @@ end
 
 *---- compression and swing margins -------------------------------------------
 save v(sc) v(ss) v(lc) v(ls) v(ifp2)
-save @n.xbl.xmfp.nsg13_lv_nmos[vds] @n.xbl.xmfp.nsg13_lv_nmos[vdss]
+save @n.xbl.xmcp.nsg13_lv_nmos[vds] @n.xbl.xmcp.nsg13_lv_nmos[vdss]
 save @n.xbl.xmsp.nsg13_lv_nmos[vds] @n.xbl.xmsp.nsg13_lv_nmos[vdss]
 tran 0.1n 100n 0 0.1n
 * start values that no run gives, so a measure that fails shows
@@ -77,7 +77,7 @@ meas tran ssi integ v(ss) from=50n to=100n
 meas tran lci integ v(lc) from=50n to=100n
 meas tran lsi integ v(ls) from=50n to=100n
 * Vds - Vdsat at the peaks: follower at the positive, sink at the negative
-let fm = @n.xbl.xmfp.nsg13_lv_nmos[vds] - @n.xbl.xmfp.nsg13_lv_nmos[vdss]
+let fm = @n.xbl.xmcp.nsg13_lv_nmos[vds] - @n.xbl.xmcp.nsg13_lv_nmos[vdss]
 let sm = @n.xbl.xmsp.nsg13_lv_nmos[vds] - @n.xbl.xmsp.nsg13_lv_nmos[vdss]
 meas tran foll_margin_v min fm from=50n to=100n
 meas tran sink_margin_v min sm from=50n to=100n

@@ -2,7 +2,7 @@
 * trabim_bias.spice   Trabim bias, tail level tracking the tail's Vdsat
 *******************************************************************************
 * IREF 50 uA in; about 0.31 mA in all at tt. Units: NMOS 10u/0.5u at 25 uA,
-* pair finger 5u/0.13u at 50 uA, switch finger 3u/0.13u at 37.5 uA, PMOS
+* pair finger 5u/0.13u at 50 uA, switch replica 5.1u/0.13u at 37.5 uA, PMOS
 * 10u/0.5u at 25 uA, bleed cascode at 15 uA/um. Mirror copies use whole
 * fingers of the unit's width: in this kit a 5 um finger carries 25 % less
 * per um than a 10 um one, and the ratio moves over corners.
@@ -108,8 +108,8 @@ xmfc  f1    VBNC  VDD   VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
 xmf   f1    VBNC  s1    VSS  sg13_lv_nmos  w=10u    l=0.13u ng=2
 * S sink, 3 units
 xmn7  s1    VBN   VSS   VSS  sg13_lv_nmos  w=30u    l=0.5u  ng=3
-* switch finger at 12.5 uA/um
-xms   VLO   VLO   s1    VSS  sg13_lv_nmos  w=3u     l=0.13u ng=1
+* switch replica, 7.3 uA/um as the switches
+xms   VLO   VLO   s1    VSS  sg13_lv_nmos  w=5.1u   l=0.13u ng=1
 * VLO decoupling, 2 pF
 xclo  VLO   VSS   cap_cmim                  w=36u    l=36u
 
