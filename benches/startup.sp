@@ -13,7 +13,8 @@
 *    itest + i_ret, and the closed loop is 1 / (1 - T).
 * 3. IREF +5 % at 21 us in the ramp run; tail overshoot beyond its final step.
 * Prints startup_error_pct (worst of the two starts), loop_gain_max,
-* loop_pm_deg and step_overshoot_pct, with the figures behind them.
+* loop_pm_deg and step_overshoot_pct, with the figures behind them, and
+* the time each start takes to come within 1 %.
 .include ../cells/trabim.spice
 
 *---- sources -----------------------------------------------------------------
@@ -101,6 +102,9 @@ let it_zero = @n.xdut.xcore.xgm.xmt1.nsg13_lv_nmos[ids]*1e3
 let it_zero_err = (it_zero/($s_itail_hi + $s_itail_lo) - 1)*100
 meas tran err_zero_20u find it_zero_err at=20u
 meas tran gb_zero_20u  find v(xdut.xbias.gb) at=20u
+* time to within 1 %, printed only
+let it_zero_abs = abs(it_zero_err)
+meas tran startup_zero_settle_s when it_zero_abs=1 fall=last
 let zero_error_pct = abs(err_zero_20u)
 set s_zero_error = $&zero_error_pct
 set s_zero_gb    = $&gb_zero_20u
@@ -115,6 +119,8 @@ let it_ramp = @n.xdut.xcore.xgm.xmt1.nsg13_lv_nmos[ids]*1e3
 let it_ramp_err = (it_ramp/($s_itail_hi + $s_itail_lo) - 1)*100
 meas tran err_ramp_20u find it_ramp_err at=20u
 meas tran gb_ramp_20u  find v(xdut.xbias.gb) at=20u
+let it_ramp_abs = abs(it_ramp_err)
+meas tran startup_settle_s when it_ramp_abs=1 fall=last to=20u
 meas tran it_step_pre  find it_ramp at=21u
 meas tran it_step_fin  find it_ramp at=30u
 meas tran it_step_max  max it_ramp from=21u to=30u
