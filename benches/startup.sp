@@ -10,7 +10,9 @@
 * 2. return ratio at GB: AC current itest into GB, T = i_ret / (itest + i_ret)
 *    with i_ret = -gm(MPB) v(vq) + gm(MST) v(VBN), the currents that the loop
 *    returns into GB. Its local load (MB, gds of MPB and MST, gate caps) takes
-*    itest + i_ret, and the closed loop is 1 / (1 - T).
+*    itest + i_ret, and the closed loop is 1 / (1 - T). The overlaps from
+*    VBN and vq into GB (MN2, MQC, MPB) stay in the local load; at 10 MHz
+*    they return about 5 % of i_ret at tt.
 * 3. IREF +5 % at 21 us in the ramp run; tail overshoot beyond its final step.
 * Prints startup_error_pct (worst of the two starts), loop_gain_max,
 * loop_pm_deg and step_overshoot_pct, with the figures behind them, and
