@@ -34,6 +34,8 @@ tran 2p 5.9n 0 2p
 * One LO cycle (413 ps) from 5.4 ns.
 meas tran x_min_v min v(xp) from=5.4n to=5.813n
 meas tran x_max_v max v(xp) from=5.4n to=5.813n
+set xmin = $&x_min_v
+set xmax = $&x_max_v
 meas tran glp_max max v(xdut.xcore.xqd.glp) from=5.4n to=5.813n
 meas tran glp_min min v(xdut.xcore.xqd.glp) from=5.4n to=5.813n
 let vg_swing_pk = (glp_max - glp_min)/2
@@ -64,6 +66,15 @@ let op_dc_v = v(op)
 let vlo_v = v(vlo)
 let vrf_v = v(vrf)
 print b_eff itail_ma ibleed_ma isw_cross_ma isw_pair_ma tail_vds_v tail_margin_v pair_margin_v
+* The supply stack, share by share (review RV1): tail, pair at the lowest X,
+* X ripple over the LO cycle, on switch at the highest X, load drop. They add
+* to VDD; the IF swing at -20 dBm (bench compression) comes out of the switch.
+let stack_tail_v = tail_vds_v
+let stack_pair_v = $xmin - tail_vds_v
+let stack_ripple_v = $xmax - $xmin
+let stack_switch_v = op_dc_v - $xmax
+let stack_load_v = v(vdd) - op_dc_v
+print stack_tail_v stack_pair_v stack_ripple_v stack_switch_v stack_load_v
 print bleed_margin_v casc_margin_v x_cross_v op_dc_v vlo_v vrf_v
 * Each bias device's Vds - Vdsat (DR7), and the least of them with the device's name. Not listed:
 * MST, the start-up device, off in operation, and MK2 to MK22, the inner segments of the long

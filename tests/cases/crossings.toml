@@ -1,10 +1,16 @@
-# Trabim crossings: the sign-off configuration with five more corners, the supply, temperature and
-# passive corners crossed where the specification's corners pair them. Run once on a block change:
-#   signoff sim tests/cases/crossings.toml oppoint --corner ss_cold_bcs,ff_hot_wcs,ff_hot_bcs
-#   signoff sim tests/cases/crossings.toml oppoint --corner tt_wcs,tt_bcs
+# ------------------------------------------------------------------------------
+# crossings.toml   crossed corners, run once outside CI
+# ------------------------------------------------------------------------------
+# The sign-off configuration with the crossings that the corners issue asks for
+# and that signoff/trabim.toml does not keep: slow and cold with best-case
+# passives, typical transistors with worst- and best-case passives. The fast,
+# hot, 1.08 V crossings (ff_hot_wcs, ff_hot_bcs) missed figures and are corners
+# of signoff/trabim.toml. Run:
+#   signoff sim tests/cases/crossings.toml oppoint conversion gm ifbuf twotone startup \
+#     --corner ss_cold_bcs,tt_wcs,tt_bcs,ff_hot_wcs,ff_hot_bcs
 include = "signoff/trabim.toml"
 
-# slow, low supply, cold, best-case passives
+# ---- slow, 1.08 V, -40 C, best-case passives ---------------------------------
 [[corner]]
 name = "ss_cold_bcs"
 process = "ss"
@@ -14,27 +20,7 @@ res = "bcs"
 cap = "bcs"
 hbt = "bcs"
 
-# fast, low supply, hot, worst-case passives
-[[corner]]
-name = "ff_hot_wcs"
-process = "ff"
-vdd = 1.08
-temp = 85
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-
-# fast, low supply, hot, best-case passives
-[[corner]]
-name = "ff_hot_bcs"
-process = "ff"
-vdd = 1.08
-temp = 85
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-
-# typical, worst-case passives
+# ---- typical, worst-case passives --------------------------------------------
 [[corner]]
 name = "tt_wcs"
 process = "tt"
@@ -44,7 +30,7 @@ res = "wcs"
 cap = "wcs"
 hbt = "wcs"
 
-# typical, best-case passives
+# ---- typical, best-case passives ---------------------------------------------
 [[corner]]
 name = "tt_bcs"
 process = "tt"
