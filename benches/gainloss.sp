@@ -9,6 +9,7 @@
 *   g_lf     core output current over gate voltage at 1 MHz (gds share)
 *   g_rf     the same at 2.44 GHz (gds share and X-node pole)
 *   zt       IF load voltage over core output current at 20 MHz
+* vgate_pk is the LO fundamental at one gate net.
 * Then the LO running, at four LO amplitudes: the conversion gain (gates to
 * IF load) over (2/pi) g_rf zt is the switching factor c.
 .include ../cells/trabim.spice
@@ -105,12 +106,12 @@ foreach a 0.2 0.3 0.4 0.5
   meas tran glsi integ v(gls) from=5n to=55n
   let cg = sqrt(ific^2+ifis^2)/sqrt(rfic^2+rfis^2)
   let vgate_pk = 2/50e-9*sqrt(glci^2+glsi^2)
-  let c = cg/(2/pi*$grf*1e-3*$zt)
+  let c_sw = cg/(2/pi*$grf*1e-3*$zt)
   let cg_db = 20*log10(cg)
   echo "LO $a V peak a side at the pins:"
-  print vgate_pk cg_db c
+  print vgate_pk cg_db c_sw
   if $a = 0.4
-    set cnom = $&c
+    set cnom = $&c_sw
     set cgnom = $&cg_db
   end
   destroy all

@@ -1,6 +1,6 @@
 * Trabim transconductor with the switches steered (review findings DR1, DR3)
 * The gates GP/GN are driven about VRF by a differential DC voltage vd (ideal drivers behind the coupling
-* caps), OP/ON are held by ideal sources 0.39 V under VDD (the loads' drop at tt), and the switches are
+* caps), OP/ON are held by ideal sources 0.34 V under VDD (the loads' drop at tt), and the switches are
 * held steered through VLOP/VLON (LO+ phase up 0.3 V, LO- phase down 0.3 V). The differential output
 * current I(OP) - I(ON) is fitted by i = a1 vd + a3 vd^3 (odd least squares, vd within +-25 mV, a third of the starvation onset)
 * and again with VLOP and VLON swapped, which must change its sign. Prints a1_ms, a3 (A/V^3), the
@@ -11,7 +11,7 @@
 .include trabim_open.spice
 .include lo_source.spice
 
-.param vdd=1.2 vsteer=0.3 vhold={vdd-0.39}
+.param vdd=1.2 vsteer=0.3 vhold={vdd-0.34}
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 * The gate drive: vd is the differential voltage, split about VRF.

@@ -76,7 +76,7 @@ meas tran sci integ v(sc) from=50n to=100n
 meas tran ssi integ v(ss) from=50n to=100n
 meas tran lci integ v(lc) from=50n to=100n
 meas tran lsi integ v(ls) from=50n to=100n
-* Vds - Vdsat at the peaks: follower at the positive, sink at the negative
+* Vds - Vdsat at the peaks: bootstrap MC at the positive, sink at the negative
 let fm = @n.xbl.xmcp.nsg13_lv_nmos[vds] - @n.xbl.xmcp.nsg13_lv_nmos[vdss]
 let sm = @n.xbl.xmsp.nsg13_lv_nmos[vds] - @n.xbl.xmsp.nsg13_lv_nmos[vdss]
 meas tran foll_margin_v min fm from=50n to=100n

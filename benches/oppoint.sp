@@ -1,11 +1,13 @@
-* Trabim operating point over the LO cycle (review findings DR2, DR4, DR6, DR7)
-* With the LO running and no RF: X's lowest and highest level over one LO cycle and the gate swing.
-* Then quasi-static points, the switches held through VLOP/VLON: at crossing (both phases at VLO) the
-* switch current, b_eff (bleed over tail current), the tail's Vds and Vds - Vdsat, the bias devices'
-* Vds - Vdsat and the X-node pole from the admittance of X; at the LO peak (VLOP/VLON offset by the
-* measured gate swing) X and each on switch's Vds - Vdsat. Vdsat is the PSP model's vdss; the X-node
-* pole is its conductance over its capacitance, Re(Y)/(2 pi C) with C = Im(Y)/(2 pi 2.44 GHz).
-* Device probes name schematic instances; once the core is drawn its probes move to its ports.
+* Trabim operating point over the LO cycle (review DR2, DR4, DR6, DR7, RV1)
+*******************************************************************************
+* oppoint.sp   X over the LO cycle, margins, stack, X pole
+*******************************************************************************
+* LO running, no RF: X's lowest and highest level over one LO cycle and the
+* gate swing. Then quasi-static points through VLOP/VLON: at crossing the
+* currents, b_eff, tail and bias margins, the supply stack and X's pole
+* (Re(Y)/(2 pi C), C = Im(Y)/(2 pi 2.44 GHz)); at the LO peak (offset by the
+* measured gate swing) X and the on switch's margin. Vdsat is PSP's vdss.
+* Device probes name schematic instances.
 .include ../cells/trabim.spice
 .include trabim_open.spice
 .include lo_source.spice

@@ -1,0 +1,155 @@
+# Trabim design notes
+
+Each design failure met on the way, with its cause and its fix, in the order they were met. Figures are
+from ngspice runs at tt unless a corner is named; "conversion" and the other names are the benches of
+signoff/trabim.toml, run by `signoff sim` while designing and by `make test` for the figures of the README.
+Section 2's exploration runs were `signoff sim` on a scratch copy of the cells whose sizes were parameters
+(set with `--at`); the sizes named in each note are the ones that run used.
+
+## 1. First cut of the whole mixer
+
+1. **The gain budget of the plan left out the pair's output conductance.** First cut, with the plan's
+   sizes and an ideal buffer: 10.5 dB at the load nodes, about 3.4 dB under (2/pi) gm_eff RL. Cause: the
+   quad's source node X is not a low-impedance node once bleeding leaves the switches 0.6 mA: 1/g_sw is
+   about 100 to 150 ohm, so X swings about 1.7 times the gate voltage, and the L = 0.13 um pair, whose
+   gm/gds is only 10 to 12 at a Vds of 0.2 to 0.3 V in this kit (0.18 and 0.25 um are no better), returns
+   about 15% of its signal current through its own output conductance (-1.2 to -1.5 dB). A steered AC run
+   with 0 V sources at the pair's drains showed it: the pair's drain current was 12.2 mS per volt of gate
+   against 15 mS of gm_eff. Fix: switches 48 um wide (more conductance on X, less Vdsat), degeneration
+   down to gm Rdeg / 2 of about 0.2 (below the plan's 0.3 to 0.5; the DC-fit IIP3 stays near -4.7 dBm),
+   loads at 650 ohm. The X-node pole itself costs only about 0.65 dB.
+2. **The IF buffer gives 0.806, not the plan's 0.85 x 0.98.** Cause: the follower's own gds (Vds = Vgs at
+   short L) and body effect are each about 8% of gm, and the gate node is loaded mainly by the
+   follower's gate-drain overlap (`[cgdol]` in the kit's operating point; `[cgd]` reads about 0). Fix:
+   a 120 um follower and a 4 pF coupling capacitor (k_cc 0.982, A_buf 0.821); no topology inside the plan
+   reaches 0.85, so the budget carries -1.9 dB.
+3. **ss_hot put the switches in triode.** Loads of 700 ohm gave 11.7 dB at tt but 8.8 dB at ss_hot: with
+   +10% resistors OP fell to 0.62 V while X sat near 0.49 V, and the on switch's Vds - Vdsat at the LO
+   peak was -98 mV. Fix: loads back to 650 ohm, X about 40 mV lower (the bias's X follower from 10 to 3
+   fingers) and the wider switches: ss_hot 10.35 dB, switch margin -26 mV there (still open, see the
+   review).
+4. **The hot corner with low resistors missed 10 dB** (second review of the plan, case 2): 9.99 dB at
+   85 C, 1.08 V, resistors 10% low, where ss_hot gave 10.2 dB. Cause: the bias current is fixed by IREF,
+   so the gain follows gm/ID times RL, and the low resistors take 0.9 dB. Fix: the project corner
+   ss_hot_rlow in signoff/trabim.toml holds every row there, and the degeneration went from 23 to 20 ohm:
+   10.15 dB.
+5. **A DC fit of a3 reads the mixer's IIP3 2.5 to 7 dB too high** (second review, case 1). The gm bench
+   gives -4.7 dBm at tt from a1 and a3; a two-tone transient on the transistors with the LO running gives
+   -7.4 dBm, and -10.8 and -11.9 dBm at ss_hot and ss_cold, where the switches are at the edge of triode.
+   Not fixed in this first cut: the model, which owns the IIP3 row, must take a3 from the two-tone run,
+   and the switch headroom at 1.08 V needs the next issue's work (signoff/pending).
+6. **The bias helper's first VBNC generator had a zero-current state**: VBNC came from a PMOS copy while
+   VBNC also biased that copy's feeder, a self-biased loop that would need a start-up circuit. Fix: VBNC is
+   IREF's own branch (the drop on R_E), so every copy is fed from the reference.
+7. **The tail level came out low** (0.164 V, bleed/tail 0.590) with R_E at 31 um. Fix: R_E at 32.7 um.
+   The level is I*R_E on rppd, so it moves about +-30 mV with the resistor corner; a level that tracks
+   the tail's Vdsat is left to the next issue.
+8. **The VLO offset sagged 17 mV at ss** where its 50 uA x 2 kohm branch starved. Fix: the source level
+   S of the switch replica comes from a low-density follower of VBNC.
+9. **The IF-buffer sinks carry 0.5 mA, not 0.4 mA.** Cause: the 10 um x 0.5 um unit is referenced at the
+   tail's Vds (0.19 V), the sinks sit at 0.5 to 0.8 V, and the unit's Early voltage in weak inversion is
+   about 2 V. Not fixed: it moves the gain by under 0.003 and the power stays at 5.3 mW of 9.
+10. **Benches: ngspice's `save` before a transient also limits the analyses after it.** The oppoint bench
+    lost v(op) in its operating point and the noise bench stopped with "no data saved for Noise analysis".
+    Fix: `delete all` after the transient's measures. And after a noise analysis the current plot is the
+    integrated one: the spectra are named by plot (noise1, noise3, ...).
+11. **ngspice control-language traps met by the helpers**: `@dev[vdss]` inside a DC sweep gives only the
+    last point; `$d` is not expanded inside `@n.x$d...`; `x$k.ifp` is read as a variable `k.ifp`.
+12. **The plan's port list gives trabim_load no VSS**, but an rppd has a third terminal, the substrate
+    under it. Fix: trabim_load's ports are OP ON VDD VSS; tying the resistors' substrate to VDD would have
+    put their parasitic capacitance on the wrong rail.
+13. **The plan's C_X budget does not fit its own sizes.** The 150 um pair's drains alone are about 98 fF at
+    Vds 0.35 V; with the switches' sources, the bleed cascode's drain and 20 fF of wiring the oppoint bench
+    reads 296 fF at tt (pole 7.7 GHz, since the wide switches also raise X's conductance). Not fixed in
+    this first cut; the pair's width and the switches are to be revisited when the core is drawn.
+14. **Coupling capacitors had their bottom plates on the gates.** cap_cmim's PLUS is the top plate; the
+    first cut wired PLUS to the RF and LO pins, which puts the bottom plate's substrate capacitance on the
+    switch and pair gates. Fix: MINUS (bottom) on the pin side in trabim_gm and trabim_quad. The
+    schematic models no plate parasitic, so no figure moved; extraction will see it.
+15. **Bench slips caught before a run**: a 0 V tie written `lop lop 0 0`, which ngspice reads as a 0 H
+    inductor (now a 0 V source), and a power transient that ended 4 ps before its measure window (signoff
+    fails a window cut short): the transient now runs to 13.3 ns.
+16. **A stub bias for the first core runs read the currents 12% low**: its diode-connected reference sat
+    at Vds = Vgs while the tails sit at 0.19 V, so the tail gave 1.32 mA, not 1.5 mA; the same error DR6
+    names. The stub was only for tuning the core; trabim_bias references the tail at its own Vds (b_eff
+    0.612 in the run).
+
+## 2. Corners closed: linearity and headroom at 1.08 V
+
+Each lever of the plan's revision, with what it bought on the two-tone IIP3 (bench twotone, tones at -34
+and -28 dBm, intercept from -34 dBm) at ss_hot and ss_cold, in the order pulled. The last section of the
+list holds the three attempts on the IIP3 that stays short.
+
+17. **The first two-tone bench read a contaminated product** (review RV6). With tones at 2.44 and 2.46 GHz
+    the 60 MHz product is also the 20 MHz tone's third harmonic converted by the LO's third harmonic.
+    Fix: tones at 2.44 and 2.45 GHz, products at 10 and 40 MHz over 100 ns, two levels 6 dB apart, the
+    slope printed. The first cut then read -7.27 dBm tt, -13.62 ss_hot, -13.98 ss_cold, -8.07 ff_cold,
+    -9.18 ss_hot_rlow, with slopes of 2.2 to 2.4 at 1.08 V: worse than the old bench's -10.8 and -11.9.
+    The product is not numerical: a 1 ps step at reltol 1e-5 gave the same figure within 0.01 dB.
+18. **Lever 1, measure: the 1.08 V corners were headroom-limited.** The first cut at ss_hot with the
+    supply alone raised read -13.6, -10.9, -8.4 and -6.8 dBm at 1.08, 1.14, 1.2 and 1.32 V (ss_cold:
+    -14.0, -10.6, -8.0, -6.8): about 2.5 dB per 60 mV near 1.08 V, so about 150 mV had to be found.
+    Compression (bench compression): P1dB -16.2 tt, -19.5 ss_hot, -20.9 ss_cold, -16.0 ff_cold, -16.3
+    ss_hot_rlow.
+19. **Lever 2, bleed at 0.65** (13 units a finger group, 39 of 60): ss_hot -13.6 to -11.7 dBm, ss_cold
+    -14.0 to -11.3; the load drop fell about 50 mV; tt gain -0.13 dB.
+20. **Lever 4, wider switches with less LO.** 72 um (24 x 3 um) with the bias's switch replica at their
+    density: ss_hot -8.65, ss_cold -8.44; the gate swing fell from 0.26 to 0.23 V with the larger gate
+    load and X at the LO peak fell 35 mV. LO coupling 11 to 9 um (gate swing 0.19 V): ss_hot -7.78,
+    ss_cold -8.49. 96 um bought nothing more (-7.98, -8.76), and L = 0.18 um switches were worse.
+21. **Lever 5, the buffer.** Its gain from 0.806 to 0.893 (isolated p-well followers, bulk on source, L =
+    0.35 um, gates at 0.9 VDD, 6 pF coupling), then to 0.92 with the drain-bootstrapped follower that the
+    buffer now is: a second follower from the same gate holds the first one's drain, so its gds drops
+    out. Each step bought gain (0.8 and 0.35 dB) that let the loads' drop fall; the buffer's own third
+    order, which made the 10 MHz product larger than the core's at tt, fell too. Traps met on the way:
+    a longer follower with its gate at VDD barely cut gds (this kit's threshold falls as L grows, so the
+    follower got less Vds); more sink current bought nothing (the 10 um x 0.5 um unit's Early voltage
+    near 2 V in weak inversion); wider followers and larger caps gave a flat optimum (the gate-drain
+    overlap loads the gate node as fast as the gain rises).
+22. **Lever 3, the tail level from the tail's own Vdsat.** The bias now sets the tail 48 to 52 mV above
+    its Vdsat at every corner (it was 35 tt, 43 ss_hot, 91 ss_cold, 31 ff_cold, -27 ss_hot_rlow). It
+    gave the 40 mV back at the cold corners, but ss_cold was no longer headroom-limited there (1.08 to
+    1.2 V moved it only 0.26 dB), and the exact bleed ratio (b_eff 0.644 to 0.660, the old bias read
+    0.66 to 0.67 with 13 units) put about 25 mV more drop on the loads at ss_hot. Traps met by the bias
+    work: a 5 um copy of the 10 um unit carried 24 to 44 % less current per um (the kit's finger-width
+    effect moves with corner), so every copy uses whole fingers of its unit; a short-channel diode at a
+    raised density did not track the tail's Vdsat at ss_cold (its Vgs rises faster at cold), so the
+    level comes from a Vgs difference of tail-type devices; the reference cascode had no room at ss_hot
+    at the tail's Vds, so MN1 sits 14 to 32 mV lower and MK returns the 2.2 % this adds; the feeder
+    cascode gated at GB made a self-biased loop with a zero-current state, so MST starts it (without MST
+    the bias stays off at ss_cold), and bench startup shows the start and the loop's return ratio
+    (at most 0.04, no unity crossing); MN4c had no room and was replaced by R4; VBPC comes from a PMOS
+    diode over a weak-inversion sink, since VBPC is only 0.15 V at ss_hot.
+23. **What makes the remaining third order: the quad and the X node, not the pair alone.** At tt with
+    the levers above, ideal current sources for the tails, ideal bleed sources, ideal load resistors or
+    1 nF on every bias net each moved the IIP3 by 0.5 dB or less; 100 or 200 fF more on X moved it 0.3
+    dB. A linear transconductor in place of the pair (ideal current plus an ideal 8 mS each side) left
+    the products at -49.5 dBc at -34 dBm, about where the real pair leaves them: the switches commutating
+    0.5 mA with a large signal share make most of it, and the real pair partly cancels it. With a linear
+    transconductor, a bleed of 0.4 (0.9 mA in the switches) bought 5.5 dB of product: the bleed that
+    frees the headroom is also what makes the quad's share.
+24. **Gain and IIP3 trade one for one.** Degeneration (20 to 45 ohm), a narrower pair (150 to 80 um) and
+    a lower load each move the IIP3 at the worst corner and the gain at the least-gain corner by about
+    the same number of dB in opposite directions. The crossings run found the least-gain corner:
+    ff_hot_bcs (fast, 85 C, 1.08 V, low resistors), 0.45 dB under ss_hot_rlow, where the LO reaches the
+    gates weaker (low cap corner) and c falls. The honest frontier: the worst IIP3 plus the least gain is
+    about 1.85 dB, short of the 2.0 that -8 dBm and 10 dB need together, and of the 3.0 that margins of
+    0.5 dB on each would need.
+25. **A narrow pair looked like the way out, and was not.** A pair of 80 um read -7.96 dBm at ss_hot and
+    ss_cold with 10.1 dB at ff_hot_bcs, but the bias's pair replicas (5 um fingers at 7.5 to 10 uA/um)
+    no longer matched the pair's 18.75 uA/um: the tail sat 10 to 16 mV above its Vdsat and ran 3 % low,
+    so the bleed took 0.67 to 0.69 of it, outside the 0.55 to 0.65 range. With replicas at the pair's
+    density (2.5 um fingers) the same pair read -11.8 dBm at ss_hot. Fix: the pair stays at 150 um,
+    whose replicas are exact (oppoint's b_eff and tail margin are the check on every such change).
+26. **IIP3 at the 1.08 V corners: three attempts, still short.** Attempt 1 pulled the plan's levers in
+    order (notes 19 to 22): -8.65/-8.44 dBm at ss_hot/ss_cold, short by 0.4 to 0.7 dB. Attempt 2 traded
+    gain for IIP3 with degeneration and pair width (notes 24, 25), which the gain at ff_hot_bcs and
+    ss_hot_rlow does not allow past the frontier. Attempt 3 scanned the LO level at the gates (coupling 8
+    to 12 um), the switch replica's width (VLO), the level S of X (MF 1 to 3 fingers) and the load from
+    9.6 to 10.8 um: no point beat the frontier. Kept: MF 2 fingers, LO coupling 9 um, loads 9.8 um, for
+    -8.3 and -8.4 dBm at ss_hot and ss_cold with 10.2 dB at ff_hot_bcs. The row iip3_transistors stays
+    on signoff/pending with that best figure.
+27. **Bench traps of ngspice's control language.** `$&vec[$&k]` is not expanded inside `alterparam`, and
+    `let v[k] = ...` with a vector index assigns every element: loops run with `foreach` over literal
+    levels and index with `$&k`. Vectors made in one analysis are gone in the next: scalars are carried
+    in `set name = $&vec`. signoff refuses an `--at` parameter that the deck's own text does not use.
