@@ -7,8 +7,8 @@
 * fingers of the unit's width: in this kit a 5 um finger carries 25 % less
 * per um than a 10 um one, and the ratio moves over corners.
 * n1 = GB - Vgs(MN2) and t = GB - Vgs(MT) are Vgs differences at density
-* ratios; the tail sits at t + Vgs(MR) - Vgs(pair), 50 to 54 mV above its
-* Vdsat (PSP vdss) at every corner, and 14 to 32 mV above n1.
+* ratios; the tail sits at t + Vgs(MR) - Vgs(pair), 46 to 52 mV above its
+* Vdsat (PSP vdss) over the sign-off corners, and 14 to 32 mV above n1.
 .subckt trabim_bias VDD VSS IREF VBN VBNC VBP VBPC VRF VLO
 
 *---- VBN: tail unit at 25 uA at the tail's Vds -------------------------------

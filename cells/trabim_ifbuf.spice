@@ -26,7 +26,7 @@ xicp  DP    VDD   VSS   isolbox             w=21u    l=9.5u
 xicn  DN    VDD   VSS   isolbox             w=21u    l=9.5u
 
 *---- followers ---------------------------------------------------------------
-* MF, 20 x 5 um
+* MF, 20 x 5 um, minimum L for gm
 xmfp  DP    GP    IFP   IFP   sg13_lv_nmos  w=100u   l=0.13u  ng=20
 xmfn  DN    GN    IFN   IFN   sg13_lv_nmos  w=100u   l=0.13u  ng=20
 * p-well on source, n-well on VDD

@@ -107,7 +107,7 @@ list holds the three attempts on the IIP3 that stays short.
     near 2 V in weak inversion); wider followers and larger caps gave a flat optimum (the gate-drain
     overlap loads the gate node as fast as the gain rises).
 22. **Lever 3, the tail level from the tail's own Vdsat.** The bias now sets the tail 48 to 52 mV above
-    its Vdsat at every corner (it was 35 tt, 43 ss_hot, 91 ss_cold, 31 ff_cold, -27 ss_hot_rlow). It
+    its Vdsat at the specification's corners and ss_hot_rlow, 46 to 47 at ff_hot (it was 35 tt, 43 ss_hot, 91 ss_cold, 31 ff_cold, -27 ss_hot_rlow). It
     gave the 40 mV back at the cold corners, but ss_cold was no longer headroom-limited there (1.08 to
     1.2 V moved it only 0.26 dB), and the exact bleed ratio (b_eff 0.644 to 0.660, the old bias read
     0.66 to 0.67 with 13 units) put about 25 mV more drop on the loads at ss_hot. Traps met by the bias
@@ -122,8 +122,7 @@ list holds the three attempts on the IIP3 that stays short.
     diode over a weak-inversion sink, since VBPC is only 0.15 V at ss_hot.
 23. **What makes the remaining third order: the quad and the X node, not the pair alone.** At tt with
     the levers above, ideal current sources for the tails, ideal bleed sources, ideal load resistors or
-    1 nF on every bias net each moved the IIP3 by 0.5 dB or less; 100 or 200 fF more on X moved it 0.3
-    dB. A linear transconductor in place of the pair (ideal current plus an ideal 8 mS each side) left
+    1 nF on every bias net each moved the IIP3 by 0.5 dB or less; 100 fF more on X moved it 0.3 dB. A linear transconductor in place of the pair (ideal current plus an ideal 8 mS each side) left
     the products at -49.5 dBc at -34 dBm, about where the real pair leaves them: the switches commutating
     0.5 mA with a large signal share make most of it, and the real pair partly cancels it. With a linear
     transconductor, a bleed of 0.4 (0.9 mA in the switches) bought 5.5 dB of product: the bleed that
