@@ -2,8 +2,10 @@
 # ------------------------------------------------------------------------------
 # make_rule_cases.py   test layouts for benches/layout_rules.py
 # ------------------------------------------------------------------------------
-# Writes build/rule_cases/{clean,bad,noactiv,twotops}.gds; run with $PYTHON_EXE
-# (needs klayout.db). GDS is built, never committed.
+# Writes build/rule_cases/{clean,bad,noactiv,twotops}.gds (never committed):
+#   $PYTHON_EXE tests/cases/make_rule_cases.py
+#   $PYTHON_EXE benches/layout_rules.py build/rule_cases/bad.gds
+# $PYTHON_EXE, not python3: the system python3 has no klayout module.
 #   clean.gds    every rule met, some at exactly the limit: all counts 0
 #   bad.gds      planted violations, one per line marked "bad" below:
 #                lu_b_violations 2; wide_space m1 2, m2 1, m3 2, m4 1, m5 1,
