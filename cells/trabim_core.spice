@@ -8,10 +8,4 @@
 xgm XP XN RFP RFN GP GN VBN VRF VSS trabim_gm
 xbl XP XN VBP VBPC VDD trabim_bleed
 xqd OP ON XP XN LOP LON VLOP VLON VSS trabim_quad
-* Estimated wiring until the core is drawn (the plan's list): 20 fF on each quad source node, 30 fF on
-* each load node. The drawn core drops these, as extraction brings the real ones.
-xcwxp XP VSS cparasitic c=20f
-xcwxn XN VSS cparasitic c=20f
-xcwop OP VSS cparasitic c=30f
-xcwon ON VSS cparasitic c=30f
 .ends trabim_core

@@ -25,9 +25,4 @@ xm4   ON    GLP   XN    VSS  sg13_lv_nmos  w=72u   l=0.13u  ng=24
 xm2   ON    GLN   XP    VSS  sg13_lv_nmos  w=72u   l=0.13u  ng=24
 xm3   OP    GLN   XN    VSS  sg13_lv_nmos  w=72u   l=0.13u  ng=24
 
-*---- wiring estimate ---------------------------------------------------------
-* 15 fF a gate net, until drawn
-xcwlp GLP   VSS   cparasitic  c=15f
-xcwln GLN   VSS   cparasitic  c=15f
-
 .ends trabim_quad
