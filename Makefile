@@ -1,29 +1,54 @@
 # ------------------------------------------------------------------------------
 # Makefile   Trabim demo, sign-off and crossings
 # ------------------------------------------------------------------------------
-# demo        the mixer at tt: gain, compression, two-tone, power, noise, bias
-# test        what CI runs: the whole sign-off, then signoff/pending
-# crossings   the crossed corners, once on a block change (not in CI)
-# Needs ngspice 45, the kit under PDK_ROOT and signoff (see the README).
+# demo            the mixer at tt: gain, compression, two-tone, power, noise, bias
+# test            what CI runs: the drawn core, both sign-offs, then signoff/pending
+# gds             the core's layout, build/layout/trabim_core.gds
+# layout          the layout, its extraction and the netlist the benches simulate
+# layout-png      doc/trabim_core_layout.png from the built layout
+# iip3-extracted  two-tone IIP3 on the extracted core at tt, recorded in doc/records/
+# crossings       the crossed corners, once on a block change (not in CI)
+# Needs ngspice 45, the kit under PDK_ROOT, signoff, and a Python with the
+# klayout module (PYTHON_EXE; see the README).
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 SIGNOFF ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 CONFIG := signoff/trabim.toml
+CORE := signoff/trabim_core.toml
+GDS := build/layout/trabim_core.gds
+EXTRACTED := build/layout/trabim_core.extracted.spice
 
-.PHONY: demo test crossings check-tools clean
+.PHONY: demo test gds layout layout-png iip3-extracted crossings check-tools clean
 
 check-tools:
 	@for tool in ngspice $(SIGNOFF) python3; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool (see the README)"; exit 1; }; done
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "missing: a Python with the klayout module (PYTHON_EXE)"; exit 1; }
+
+# The core drawn from its script (PCells of the kit); never committed.
+gds: check-tools
+	$(PYTHON_EXE) layout/trabim_core.py $(GDS)
+
+# Extraction (Magic, capacitance only; it fails unless the layout matches the schematic), then each
+# device's fingers merged into one ng-finger device under its schematic name, for the benches.
+layout: gds
+	$(SIGNOFF) extract -D extracted= $(CORE) trabim_core
+	python3 layout/extracted_core.py build/extracted/trabim_core.spice $(EXTRACTED)
+
+layout-png: gds
+	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/trabim_core_layout.png
 
 # The mixer at tt: each bench's figures as ngspice printed them (signoff sim: not a sign-off).
-demo: check-tools
+demo: layout
 	$(SIGNOFF) sim $(CONFIG) conversion compression twotone power noise oppoint gm gainloss --corner tt
 
 # The whole sign-off; it ends SIGNOFF OPEN while items on signoff/pending stay open, and fails otherwise.
-test: check-tools
+test: layout
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "== signoff/pending: what is not built or not met yet =="
 	@cat signoff/pending

@@ -37,7 +37,7 @@ vofn  vlon  vlo   dc 0
 
 *---- mixer from its blocks ---------------------------------------------------
 xbias vdd 0 iref vbn vbnc vbp vbpc vrf vlo trabim_bias
-xcore opc onc xp xn gp gn rfp rfn lop lon vlop vlon vbn vrf vbp vbpc vdd 0 trabim_core
+xcore opc onc xp xn gp gn glp gln rfp rfn lop lon vlop vlon vbn vrf vbp vbpc vdd 0 trabim_core
 vmp   opc   op    0
 vmn   onc   on    0
 xload op on vdd 0 trabim_load
@@ -53,8 +53,8 @@ bifc  ifc   0  v={(v(ifp)-v(ifn))*cos(2*pi*20meg*(time-5n))}
 bifs  ifs   0  v={(v(ifp)-v(ifn))*sin(2*pi*20meg*(time-5n))}
 brfc  rfc   0  v={(v(gp)-v(gn))*cos(2*pi*2.44g*(time-5n))}
 brfs  rfs   0  v={(v(gp)-v(gn))*sin(2*pi*2.44g*(time-5n))}
-bglc  glc   0  v={v(xcore.xqd.glp)*cos(2*pi*2.42g*(time-5n))}
-bgls  gls   0  v={v(xcore.xqd.glp)*sin(2*pi*2.42g*(time-5n))}
+bglc  glc   0  v={v(glp)*cos(2*pi*2.42g*(time-5n))}
+bgls  gls   0  v={v(glp)*sin(2*pi*2.42g*(time-5n))}
 
 .options method=gear reltol=1e-4 maxord=2
 

@@ -28,7 +28,7 @@ rsn rfn 0 50
 vlop1 lop 0 0
 vlon1 lon 0 0
 xbias vdd 0 iref vbn vbnc vbp vbpc vrf vlo trabim_bias
-xcore op on xp xn gp gn rfp rfn lop lon vlop vlon vbn vrf vbp vbpc vdd 0 trabim_core
+xcore op on xp xn gp gn glp gln rfp rfn lop lon vlop vlon vbn vrf vbp vbpc vdd 0 trabim_core
 
 * The second copy, for k_in: the whole mixer from the 100 ohm source, switches steered the same way.
 iref2 vdd iref2 50u

@@ -31,7 +31,7 @@ cload ifp ifn 1p
 vofp vlop vlo dc 0
 vofn vlon vlo dc 0
 xbias vdd 0 iref vbn vbnc vbp vbpc vrf vlo trabim_bias
-xcore opc onc xp xn gp gn rfp rfn lop lon vlop vlon vbn vrf vbp vbpc vdd 0 trabim_core
+xcore opc onc xp xn gp gn glp gln rfp rfn lop lon vlop vlon vbn vrf vbp vbpc vdd 0 trabim_core
 * 0 V sources read the core's output currents; hip/hin turn them into voltages (1 V per A) for .noise.
 vmp opc op 0
 vmn onc on 0

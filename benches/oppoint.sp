@@ -31,15 +31,15 @@ xdut vdd 0 iref rfp rfn lop lon ifp ifn vlop vlon vlo vbn vrf vbp vbpc gp gn xp 
 
 .options method=gear reltol=1e-4 maxord=2
 .control
-save v(xp) v(xn) v(vlo) v(xdut.xcore.xqd.glp)
+save v(xp) v(xn) v(vlo) v(xdut.glp)
 tran 2p 5.9n 0 2p
 * One LO cycle (413 ps) from 5.4 ns.
 meas tran x_min_v min v(xp) from=5.4n to=5.813n
 meas tran x_max_v max v(xp) from=5.4n to=5.813n
 set xmin = $&x_min_v
 set xmax = $&x_max_v
-meas tran glp_max max v(xdut.xcore.xqd.glp) from=5.4n to=5.813n
-meas tran glp_min min v(xdut.xcore.xqd.glp) from=5.4n to=5.813n
+meas tran glp_max max v(xdut.glp) from=5.4n to=5.813n
+meas tran glp_min min v(xdut.glp) from=5.4n to=5.813n
 let vg_swing_pk = (glp_max - glp_min)/2
 print vg_swing_pk
 let xswing = x_max_v - x_min_v

@@ -4,7 +4,7 @@
 * both tied to VLO. Not a product cell: it lives with the benches.
 .subckt trabim_open VDD VSS IREF RFP RFN LOP LON IFP IFN VLOP VLON VLO VBN VRF VBP VBPC GP GN XP XN OP ON
 xbias VDD VSS IREF VBN VBNC VBP VBPC VRF VLO trabim_bias
-xcore OP ON XP XN GP GN RFP RFN LOP LON VLOP VLON VBN VRF VBP VBPC VDD VSS trabim_core
+xcore OP ON XP XN GP GN GLP GLN RFP RFN LOP LON VLOP VLON VBN VRF VBP VBPC VDD VSS trabim_core
 xload OP ON VDD VSS trabim_load
 xbuf OP ON IFP IFN VBN VDD VSS trabim_ifbuf
 .ends trabim_open

@@ -530,8 +530,8 @@ def core():
     label("m3", x, y1, "VBP")
     label("m2", *bp["VBPC"][0], "VBPC")
 
-    # outputs
-    for net in ("OP", "ON"):
+    # outputs, LO gates
+    for net in ("OP", "ON", "GLP", "GLN"):
         label("m3", *q[net][0], net)
 
 
