@@ -42,6 +42,10 @@ layout: gds
 layout-png: gds
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/trabim_core_layout.png
 
+# Bench twotone on the extracted core at tt, its figure and verdict written to doc/records/ (not in CI).
+iip3-extracted: layout
+	python3 benches/record_iip3.py
+
 # The mixer at tt: each bench's figures as ngspice printed them (signoff sim: not a sign-off).
 demo: layout
 	$(SIGNOFF) sim $(CONFIG) conversion compression twotone power noise oppoint gm gainloss --corner tt
