@@ -12,7 +12,11 @@
 #   - each device takes the name and subcircuit (xgm, xbl, xqd) of the
 #     schematic device with the same terminals, so that v(xcore.xqd.glp) and
 #     @n.xcore.xgm.xmt1.nsg13_lv_nmos[ids] reach both netlists;
-#   - every capacitor stays as Magic wrote it, at the top of the core.
+#   - every capacitor stays as Magic wrote it, at the top of the core;
+#   - pre_layout stays 1: Magic's capacitance is the wiring outside the
+#     devices (under 1 fF from the switch gates to their contacts), while
+#     the kit's pre_layout=0 expects an extractor to bring the coupling of
+#     gate to contacts, which pre_layout=1 holds in the device.
 # Usage: python3 layout/extracted_core.py MAGIC.spice OUT.spice
 import re
 import sys
@@ -50,6 +54,7 @@ def subckts(path, found):
 def key(model, nets, l):
     """What a device is, whatever its name or finger count."""
     nets = [n.lower() for n in nets]
+    l = round(value(l) * 1e9) if l else None           # nm: 8u and 8.0u alike
     if model in MOS:
         d, g, s, b = nets
         return (model, g, b, frozenset((d, s)), l)
@@ -133,7 +138,7 @@ def main(src, dst):
             if model in MOS:
                 out.append(f"{name} {local} {model} w={dev['w'] * 1e6:.4f}u l={dev['par']['l']} ng={dev['ng']} "
                            f"as={dev['as'] * 1e12:.5f}p ad={dev['ad'] * 1e12:.5f}p ps={dev['ps'] * 1e6:.4f}u "
-                           f"pd={dev['pd'] * 1e6:.4f}u pre_layout=0")
+                           f"pd={dev['pd'] * 1e6:.4f}u pre_layout=1")
             else:
                 par = " ".join(f"{a}={b}" for a, b in dev["par"].items())
                 out.append(f"{name} {local} {model} {par}")
