@@ -26,7 +26,7 @@ xmt1  SP    VBN   VSS   VSS  sg13_lv_nmos  w=600u  l=0.5u   ng=60
 xmt2  SN    VBN   VSS   VSS  sg13_lv_nmos  w=600u  l=0.5u   ng=60
 
 *---- degeneration ------------------------------------------------------------
-* about 20 ohm, gm Rdeg/2 about 0.2: for IIP3
-xrdeg SP    SN    VSS   rppd                w=10u   l=0.5u
+* about 11.4 ohm: the gain at ff_hot_bcs once extracted
+xrdeg SP    SN    VSS   rppd                w=17.5u l=0.5u
 
 .ends trabim_gm

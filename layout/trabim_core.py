@@ -348,6 +348,7 @@ def bleed(yc):
 # ---- floor plan --------------------------------------------------------------
 Y_TAIL = 0.0                              # tails, row 2
 Y_RDEG = 26.0                             # degeneration body
+RDW = 17.5                                # degeneration width, 11.4 ohm
 Y_PAIR = 28.5                             # pair active
 Y_XP, Y_XN = 35.3, 36.3                   # X buses, Metal4
 Y_QUAD = 38.0                             # quad, row 2
@@ -449,7 +450,7 @@ def core():
         label("m4", min(xs), ybus[net], net)
 
     # sources: pair straps down to the tails, through Rdeg's ends
-    pcell("rppd", -5.0, Y_RDEG, w="10u", l="0.5u")
+    pcell("rppd", -RDW / 2, Y_RDEG, w=f"{RDW}u", l="0.5u")
     yrd = {"SP": Y_RDEG + 0.78, "SN": Y_RDEG - 0.28}
     ytail = {"SP": [3.0, 7.0, 3.0 + TROW, 7.0 + TROW], "SN": [2.0, 6.0, 2.0 + TROW, 6.0 + TROW]}
     for net in ("SP", "SN"):
@@ -461,7 +462,7 @@ def core():
             vtrack("m3", x, min(ytail[net]) - 0.2, y, w=0.4)
             for yt in ytail[net]:
                 via(x, yt, "m2", "m3")
-            if abs(x) < 4.7:
+            if abs(x) < RDW / 2 - 0.3:
                 via(x, yrd[net], "m1", "m3")
 
     # substrate ties: a ring round the tails, ties beside the dummies
