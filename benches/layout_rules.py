@@ -61,6 +61,17 @@ activ = shapes(ACTIV)
 if activ.is_empty() or shapes(METAL1).is_empty():
     fail(f"no shapes on Activ or Metal1 in {top.name}")
 
+# Under signoff, the netlist of the cell simulated must be this layout's
+# cell: the counts are then the figures of the circuit that the rows judge.
+netlist = os.environ.get("SIGNOFF_NETLIST")
+if netlist is not None:
+    try:
+        text = open(netlist).read().lower()
+    except OSError as error:
+        fail(f"can't read the netlist {netlist}: {error}")
+    if f".subckt {top.name.lower()} " not in text:
+        fail(f"the netlist {netlist} holds no subcircuit {top.name}: not this layout's cell")
+
 # ---- LU.b: N+ within 20 um of a ptap -----------------------------------------
 # N+ and ptap as the kit derives them: nSD:block makes Activ p-type, and
 # PWell:block or NWell takes it out of the PWell. Activ filler is 1/22,

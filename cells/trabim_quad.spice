@@ -3,7 +3,8 @@
 *******************************************************************************
 * The coupling cap and the gate load divide the 0.4 V peak at the pins to
 * about 0.18 V peak at the gates: X rises less at the LO peaks, which the
-* on switch needs at 1.08 V. VLOP/VLON: gate bias (VLO in the top).
+* on switch needs at 1.08 V. VLOP/VLON: gate bias (VLO in the top);
+* GLP/GLN: the gates, ports for probes.
 .subckt trabim_quad OP ON XP XN LOP LON VLOP VLON GLP GLN VSS
 
 *---- LO coupling -------------------------------------------------------------

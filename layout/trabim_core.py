@@ -234,6 +234,33 @@ def pair(yb):
     return pts, yt + 0.33, yb - 0.33
 
 
+# ---- matched source rows -----------------------------------------------------
+def source_row(kind, xl, yb, pattern, w, l, ng, gap, src, drains):
+    """One row of blocks of ng fingers from (xl, yb), A or B as the pattern
+    says: sources on src, drains on drains[0] (A) or drains[1] (B), gates
+    joined above. Full-width tracks of 0.5 um: src at 1, 5 and 9 um up, A's
+    drain at 3 and 7, B's at 2 and 6. Returns the tracks' y and the gate
+    bar's y."""
+    blk = ng * (l + 0.38) + 0.30
+    ytr = {src: [yb + 1.0, yb + 5.0, yb + 9.0], drains[0]: [yb + 3.0, yb + 7.0], drains[1]: [yb + 2.0, yb + 6.0]}
+    for k, c in enumerate(pattern):
+        x0 = xl + k * (blk + gap)
+        strips, gates = mos(kind, x0, yb, w, l, ng)
+        d = drains["AB".index(c)]
+        # odd ng: the drain end outward, mirrored on the right
+        inner = ng % 2 == 0 or x0 + blk / 2 < 1
+        for i, xs in enumerate(strips):
+            for y in ytr[d if (i % 2 == 1) == inner else src]:
+                strip_via(xs, y)
+        gate_bar(gates, l, yb + w, up=True)
+        for gx in gates[1::3]:
+            rect("via1", gx - 0.095, yb + w + 0.33 - 0.095, gx + 0.095, yb + w + 0.33 + 0.095)
+    for ys in ytr.values():
+        for y in ys:
+            track("m2", xl, -xl, y, h=0.5)
+    return ytr, yb + w + 0.33
+
+
 # ---- tails -------------------------------------------------------------------
 # Two rows, ABBAAB over BAABBA: A is xmt1 (drain SP), B xmt2 (SN); 12 blocks of
 # 10 fingers of 10 um, sources VSS, gates VBN joined above each row.
@@ -244,32 +271,15 @@ TROW = 12.9                               # row pitch, a substrate tie between
 
 
 def tails(y0):
-    """Tails, row 2 from y0, row 1 from y0 + TROW. Returns strap points
-    {net: [(x, y)]} and the VBN buses' y."""
-    span = 6 * TBLK + 5 * TGAP
-    xl = -span / 2
-    pts = {"SP": [], "SN": [], "VSS": []}
+    """Tails, row 2 from y0, row 1 from y0 + TROW. Returns the VBN buses' y
+    and the rows' left edge."""
+    xl = -(6 * TBLK + 5 * TGAP) / 2
     ybus = []
-    for row, pattern in ((1, "ABBAAB"), (2, "BAABBA")):
-        yb = y0 + (TROW if row == 1 else 0.0)
-        ytr = {"VSS": [yb + 1.0, yb + 5.0, yb + 9.0], "SP": [yb + 3.0, yb + 7.0], "SN": [yb + 2.0, yb + 6.0]}
-        for k, blk in enumerate(pattern):
-            x0 = xl + k * (TBLK + TGAP)
-            strips, gates = mos("nmos", x0, yb, TW, TL, TNG)
-            d = "SP" if blk == "A" else "SN"
-            for i, xs in enumerate(strips):
-                for y in ytr["VSS" if i % 2 == 0 else d]:
-                    strip_via(xs, y)
-            gate_bar(gates, TL, yb + TW, up=True)
-            for gx in gates[1::3]:
-                rect("via1", gx - 0.095, yb + TW + 0.33 - 0.095, gx + 0.095, yb + TW + 0.33 + 0.095)
-            pts[d].append((x0 + TBLK / 2, ytr[d][-1]))
-        for net, ys in ytr.items():
-            for y in ys:
-                track("m2", xl, -xl, y, h=0.5)
-        track("m2", xl, -xl, yb + TW + 0.33)
-        ybus.append(yb + TW + 0.33)
-    return pts, ybus, xl
+    for yb, pattern in ((y0 + TROW, "ABBAAB"), (y0, "BAABBA")):
+        _, yg = source_row("nmos", xl, yb, pattern, TW, TL, TNG, TGAP, "VSS", ("SP", "SN"))
+        track("m2", xl, -xl, yg)
+        ybus.append(yg)
+    return ybus, xl
 
 
 # ---- bleed sources -----------------------------------------------------------
@@ -292,30 +302,13 @@ def bleed(yc):
     xl = -span / 2
     pts = {"XP": [], "XN": [], "VDD": [], "VBP": [], "VBPC": []}
     tr = {"BP": [], "BN": []}
-    for row, pattern in ((1, "ABA"), (2, "BAB")):
-        yb = yc + (2 * BROW if row == 1 else BROW)
-        ytr = {"VDD": [yb + 1.0, yb + 5.0, yb + 9.0], "BP": [yb + 3.0, yb + 7.0], "BN": [yb + 2.0, yb + 6.0]}
-        for k, blk in enumerate(pattern):
-            x0 = xl + k * (BBLK + BGAP)
-            strips, gates = mos("pmos", x0, yb, BW, BL, BNG)
-            d = "BP" if blk == "A" else "BN"
-            for i, xs in enumerate(strips):
-                is_d = (i % 2 == 1) if x0 + BBLK / 2 < 0 else (i % 2 == 0)
-                if abs(x0 + BBLK / 2) < 1:
-                    is_d = i % 2 == 1
-                for y in ytr[d if is_d else "VDD"]:
-                    strip_via(xs, y)
-            gate_bar(gates, BL, yb + BW, up=True)
-            for gx in gates[1::3]:
-                rect("via1", gx - 0.095, yb + BW + 0.33 - 0.095, gx + 0.095, yb + BW + 0.33 + 0.095)
-        for net, ys in ytr.items():
-            for y in ys:
-                track("m2", xl, -xl, y, h=0.5)
+    for yb, pattern in ((yc + 2 * BROW, "ABA"), (yc + BROW, "BAB")):
+        ytr, yg = source_row("pmos", xl, yb, pattern, BW, BL, BNG, BGAP, "VDD", ("BP", "BN"))
         rect("psd", xl - 0.18, yb - 0.3, -xl + 0.18, yb + BW + 0.3)  # one implant a row (pSD.b)
         tr["BP"] += ytr["BP"]
         tr["BN"] += ytr["BN"]
-        track("m2", xl - 1.0, -xl + 1.0, yb + BW + 0.33)
-        pts["VBP"].append((xl - 0.6, yb + BW + 0.33))
+        track("m2", xl - 1.0, -xl + 1.0, yg)
+        pts["VBP"].append((xl - 0.6, yg))
         pts["VDD"] += [(xl + 0.3, y) for y in ytr["VDD"]] + [(-xl - 0.3, y) for y in ytr["VDD"]]
     # cascodes
     for side, (s, d) in ((-1, ("BP", "XP")), (1, ("BN", "XN"))):
@@ -422,7 +415,7 @@ def side(s, gp_y, gn_y, quad_ends):
 def core():
     q = quad(Y_QUAD)
     pp, gp_y, gn_y = pair(Y_PAIR)
-    tp, vbn_y, txl = tails(Y_TAIL)
+    vbn_y, txl = tails(Y_TAIL)
     bp, bhw = bleed(Y_CASC)
     for s in (-1, 1):
         side(s, gp_y, gn_y, q)

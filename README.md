@@ -3,13 +3,13 @@
 Trabim is product IP: a 2.4 GHz current-bleeding double-balanced Gilbert-cell downconversion mixer for
 the receiver of a low-IF radio on IHP SG13G2, in sg13_lv MOS from a 1.2 V supply (1.08 to 1.32 V, -40 to
 85 C). RF 2.44 GHz from a 100 ohm differential source, LO 2.42 GHz (0.8 Vpp a side through 50 ohm), IF
-20 MHz into 1 pF || 10 kohm. PMOS bleed sources inject 60% of the transconductor current into the quad's
+20 MHz into 1 pF || 10 kohm. PMOS bleed sources inject 65% of the transconductor current into the quad's
 source nodes, so the switches and the rppd loads carry only the rest.
 
-State: the whole circuit in transistors (schematic, not drawn), revised for the 1.08 V corners. It meets
-conversion gain, P1dB, power and LO rejection at every corner on transistors; the transistor two-tone
-IIP3 is 0.06 to 0.38 dB short of -8 dBm at four 1.08 V corners (`signoff/pending`). The model, the drawn
-core and their rows are not built yet.
+State: the whole circuit in transistors, its core (transconductor, bleed sources and quad) drawn by
+script, DRC and LVS clean, and every row simulated on the extracted core. It meets conversion gain,
+P1dB, power and LO rejection at every corner; the transistor two-tone IIP3 is short of -8 dBm at the
+1.08 V corners (`signoff/pending`). The real-number model and its rows are not built yet.
 
 ## Block diagram
 
@@ -26,27 +26,43 @@ core and their rows are not built yet.
  OP,ON -> [ trabim_ifbuf: cap_cmim coupling, rhigh to VDD, NMOS followers, NMOS sinks ] -> IFP,IFN
 ```
 
+The drawn core, `layout/trabim_core.py` (151 x 91 um): the RF coupling caps left and right, the tails
+in two matched rows at the bottom under Rdeg, the pair above them in one interdigitated row with dummies,
+the quad in two common-centroid rows (ABBA over BAAB), the LO coupling caps and their rhigh beside it,
+and the bleed sources and their cascodes in one n-well at the top.
+
+![trabim_core layout](doc/trabim_core_layout.png)
+
 One subcircuit a file in `cells/`; the top is `cells/trabim.spice` (ports VDD VSS IREF RFP RFN LOP LON
 IFP IFN), which ties the quad's gate-bias ends VLOP/VLON to VLO.
 
 ## Results
 
-All figures are from the sign-off run `make test` (signoff run signoff/trabim.toml, its
-build/signoff/trabim/spec/values.csv) at the close of the corners work, on the schematic netlists
-(nothing is extracted yet), at the specification's corners tt, ss_hot, ss_cold, ff_cold and the
+All figures are from the sign-off run `make test` at the close of the layout work: `signoff run` on
+`signoff/trabim_core.toml` and `signoff/trabim.toml`, the latter's build/signoff/trabim/spec/values.csv.
+Every figure is **extracted** in the sense the specification asks for: the drawn core (transconductor,
+bleed sources, quad, with their coupling caps and bias resistors) is simulated from its layout (Magic,
+capacitance only, fingers merged by `layout/extracted_core.py`), while the bias, loads and IF buffer,
+which are not drawn, are schematic. Corners: the specification's tt, ss_hot, ss_cold, ff_cold and the
 project's ss_hot_rlow, ff_hot_wcs and ff_hot_bcs (85 C, 1.08 V; low resistors, and fast devices with
 worst- and best-case passives). The table gives each row at each corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs | state |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion gain, dB | 10 to 17 | 12.17 | 11.76 | 13.78 | 12.47 | 10.68 | 11.48 | 10.23 | met |
-| input P1dB on transistors, dBm | at least -20 | -16.64 | -17.87 | -17.94 | -17.05 | -16.75 | -17.59 | -16.44 | met |
-| two-tone IIP3 on transistors, dBm | at least -8 | -7.04 | -8.32 | -8.38 | -7.19 | -7.71 | -8.06 | -8.13 | short at four corners |
-| IM3 slope, dB/dB | 2.7 to 3.3 | 2.96 | 3.02 | 2.96 | 3.03 | 2.82 | 3.00 | 2.62 | short at ff_hot_bcs |
-| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | 61.4 | - | - | - | - | - | - | met |
+| conversion gain, dB | 10 to 17 | 12.39 | 11.95 | 14.13 | 12.72 | 10.84 | 11.67 | 10.31 | met |
+| input P1dB on transistors, dBm | at least -20 | -17.12 | -18.18 | -18.50 | -17.50 | -17.13 | -17.86 | -16.84 | met |
+| two-tone IIP3 on transistors, dBm | at least -8 | -7.67 | -8.69 | -8.87 | -7.92 | -8.53 | -8.43 | -9.05 | short at five corners |
+| IM3 slope, dB/dB | 2.7 to 3.3 | 2.87 | 2.98 | 2.93 | 2.92 | 2.66 | 2.96 | 2.44 | short at two corners |
+| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | 60.45 | - | - | - | - | - | - | met |
 | supply power, reference included, mW | at most 9 | 5.42 | - | - | - | - | - | - | met |
-| DSB noise figure, an estimate (stretch), dB | at most 12 | 6.55 | 7.28 | 5.34 | 5.66 | 7.27 | 7.49 | 7.62 | met, as an estimate |
+| DSB noise figure, an estimate (stretch), dB | at most 12 | 6.25 | 6.97 | 4.99 | 5.38 | 7.02 | 7.18 | 7.41 | met, as an estimate |
+| core transconductance (trabim_core.toml), mS | at least 13.6 | 15.10 | 14.20 | 16.67 | 16.39 | 14.37 | 13.91 | 14.07 | met |
 | IIP3, P1dB, model against transistors | model rows | - | - | - | - | - | - | - | not built (the model) |
+
+The drawn core itself (signoff/trabim_core.toml): the kit's DRC with no error, LVS matched, area 13,700
+um2 (151 x 91 um), 767 fF of extracted wiring; the project's own count of LU.b and of the wide-metal
+spacing rules, 0 and 0; the layout fault caught by LVS. The two-tone IIP3 on the extracted core at tt
+has its own record, `doc/records/iip3_extracted.md` (`make iip3-extracted`).
 
 P1dB comes from bench compression (one tone stepped by 2 dB from -40 dBm, LO running), the IIP3 from
 bench twotone (2.44 and 2.45 GHz, intercept at -34 dBm, slope between -34 and -28 dBm). The locked iip3
@@ -61,15 +77,21 @@ and p1db rows are the model's and wait for it. The review table with the runs be
   at every corner and sample, holds each figure to the specification's limits in
   `signoff/trabim.limits.toml` (a locked copy) and plants the faults. Only a last line of SIGNOFF PASS is
   signed off; SIGNOFF OPEN means every failure is on the list of open items `signoff/pending`.
+- A Python with KLayout's module (`PYTHON_EXE`, default `/opt/eda/bin/python3`; `.ci/run` installs
+  `klayout` from PyPI where it is missing) for the layout script, and Magic and netgen, which signoff
+  runs for the extraction and LVS.
 - make, python3, patch.
 
 ## Two commands
 
     make demo    # the mixer at typical: gain, compression, two-tone IIP3, power, noise estimate, operating point
-    make test    # what CI runs (.ci/run): the whole sign-off, then the list of open items
+    make test    # what CI runs (.ci/run): the core drawn and extracted, both sign-offs, the list of open items
 
 Both work on a fresh machine of this kind with the tools above; `.ci/run` installs the Debian packages
-that are missing and then calls `make test`.
+that are missing and then calls `make test`. Both draw the core first (`make layout`: the GDS, Magic's
+extraction, and `layout/extracted_core.py`, which merges each device's fingers under its schematic name).
+Other targets: `make gds` (the layout alone), `make layout-png` (the picture above), `make
+iip3-extracted` (bench twotone on the extracted core at tt, recorded in `doc/records/`), `make crossings`.
 
 ## Repository
 
@@ -77,8 +99,14 @@ that are missing and then calls `make test`.
   bleed + quad), trabim_load, trabim_ifbuf and the top trabim; each device carries the reason for its size.
 - `benches/` plain ngspice decks: conversion, compression, twotone, lo_feedthrough, power, noise, and the
   review's oppoint, gm, gainloss, ifbuf and startup (the bias loop); `lo_source.spice` (the
-  specification's LO) and `trabim_open.spice` (the top with VLOP/VLON brought out, for block benches).
-- `signoff/` the configuration, the locked limits and the list of open items.
+  specification's LO) and `trabim_open.spice` (the top with VLOP/VLON brought out, for block benches);
+  `layout_rules.py` (LU.b and the wide-metal spacing counted on the GDS) and `record_iip3.py`.
+- `layout/` the core's layout script, the rewrite of its extraction (`extracted_core.py`) and the PNG
+  renderer.
+- `signoff/` the configurations (`trabim.toml` the mixer's rows, kind models; `trabim_core.toml` the
+  drawn core's DRC, LVS, own row and layout rules, kind analog), the locked limits and the list of open
+  items.
 - `tests/faults/` planted faults (patches that signoff applies to a copy); `tests/cases/crossings.toml`,
-  the crossed corners run once outside CI.
-- `doc/` review table and design notes.
+  the crossed corners run once outside CI, and `make_rule_cases.py`, the layouts that test the rules
+  script.
+- `doc/` review table, design notes, the layout's picture and `records/` (make targets' results).

@@ -152,3 +152,69 @@ list holds the three attempts on the IIP3 that stays short.
     `let v[k] = ...` with a vector index assigns every element: loops run with `foreach` over literal
     levels and index with `$&k`. Vectors made in one analysis are gone in the next: scalars are carried
     in `set name = $&vec`. signoff refuses an `--at` parameter that the deck's own text does not use.
+
+## 3. The core drawn and extracted
+
+The core (transconductor, bleed sources and quad with their coupling capacitors and bias resistors) as
+drawn by `layout/trabim_core.py` and extracted by `make layout`. Figures are from `signoff sim` on the
+extracted core unless named otherwise; "S" is the corners issue's sign-off run on the schematic with the
+wiring estimates (design review, section 1).
+
+28. **DRC and LVS slips of the first drawing**, each caught by `signoff run signoff/trabim_core.toml
+    --only drc,lvs`: a substrate tie 0.47 um above a gate bar (Cnt.e, contact on poly to active 0.14
+    um); the kit's ntap1 draws a buried n-layer 0.24 um round its active, so two well-tie strips 0.92 um
+    apart broke NBL.b (1.5 um): the strips now sit 0.3 um apart, so that their buried layers merge; PMOS
+    blocks 0.6 um apart left their pSD 0.24 um apart (pSD.b, 0.31 um): one implant covers each row; vias
+    on the end gates of a gate bar had no Metal1 endcap (V1.c1): vias on inner gates only; the quad
+    ties' via stack landed its Metal2 pad on the LO+ gate bus, and LVS found GLP and GLN on VSS: the
+    stack moved under the quad, where no Metal2 runs.
+29. **Magic writes one device a finger: 378 of them, five times slower.** The conversion bench took 2
+    min 45 s at tt against 34 s, and the review benches' device probes (oppoint, startup) found no
+    device. Fix: `layout/extracted_core.py` merges the fingers of each device into one device of ng
+    fingers (w, as, ad, ps and pd summed) under the schematic's name and subcircuit, and keeps all 144
+    of Magic's capacitors; signoff's pex check takes it as an extraction of the cell. The node probe of
+    the LO gates needed the net as a port: GLP and GLN are now ports of trabim_core. The two forms differ:
+    the kit's model divides the gate fringe capacitance by ng, so 24 one-finger devices carry 24 times
+    the fringe of one 24-finger device (a 72 um switch, Cgg at 1 GHz: 118 fF as 24 devices, 91 fF as
+    one, a small deck). The merged device is the form the kit's model is written for, as for the
+    schematic; per finger, the gain at tt read 11.65 dB against 12.35 merged (both pre_layout=0).
+30. **pre_layout: Magic brings the wiring, not the coupling of gate to contacts.** Magic's extraction
+    writes pre_layout=0, with which the kit's model takes 9 nm off the overlap length and expects an
+    extractor to add the gate-to-contact coupling. Magic's capacitance is the wiring outside the devices:
+    0.86 fF from GLP to each of XP and XN. With pre_layout=0 the LO reached the gates 8 % stronger (0.204
+    against 0.189 V peak at tt), and at ss_hot the IIP3 fell from -8.32 (S) to -9.37 dBm, P1dB by 0.75
+    dB. A smaller LO coupling cap only gave part back (8 um: -8.53, 8.5 um: -8.90 dBm at ss_hot). Fix: the
+    extracted devices keep pre_layout=1, the kit's in-device estimate, and Magic adds the wiring: -8.27
+    dBm at ss_hot with the 9 um cap.
+31. **The drawn X node is 60 fF heavier than the plan's estimate, and the gain at ff_hot_bcs fell under
+    10 dB.** C_X read 385 to 414 fF (S: 325 to 358) and the X pole 6.4 to 7.3 GHz: Magic puts 68 fF of
+    wiring on XP against the 20 fF estimate, most of it between the Metal1 strips of the fingers (XP to
+    the pair's source 17 fF, to OP and ON 10 fF each, to XN 9.5 fF), and the pair's 5-finger blocks
+    leave their end drains unshared (33 against 28.5 um2 of drain area a side). The gain fell 0.4 to 0.46 dB
+    at every corner, to 9.77 dB at ff_hot_bcs. The levers, each at ss_hot and ff_hot_bcs (gain there;
+    IIP3 at ss_hot): loads of 10.2 um, +0.25 dB for -0.66 dB; LO coupling 9.5 um, +0.14 for -0.28 dB;
+    buffer sinks of 240 and 320 um, nothing (the follower's gain is not gm-bound: 0.915 and 0.912);
+    degeneration 16, 13.3 and 11.4 ohm (12.5, 15, 17.5 um), +0.25, +0.42 and +0.54 dB for -0.19, -0.32
+    and -0.42 dB. Fix: Rdeg 11.4 ohm (17.5 um), 10.31 dB at ff_hot_bcs and -8.69 dBm at ss_hot; the
+    IIP3 row stays open with that figure (note 26 and the review's case 1).
+32. **What moved from the schematic, and why.** Each figure of the sign-off run that moved by more than
+    0.3 dB (or 10 %) between S (schematic with the wiring estimates, degeneration 20 ohm) and the
+    extracted core as signed off (make test, degeneration 11.4 ohm), with the step that moved it: "layout"
+    is S against the extracted core at 20 ohm (a sign-off run of the same benches), "Rdeg" the rest. The
+    table gives the range over the seven corners, and the corner named where one corner alone crosses.
+
+    | figure | S | extracted | layout | Rdeg | cause |
+    |---|---|---|---|---|---|
+    | conversion gain, dB | 10.23 to 13.78 | 10.31 to 14.13 | -0.40 to -0.46 | +0.54 to +0.71 | layout: C_X (note 31); Rdeg: gm |
+    | P1dB on transistors, dBm | -16.44 to -17.94 | -16.84 to -18.50 | +0.12 to +0.22 | -0.49 to -0.68 | the gain ahead of the output swing |
+    | two-tone IIP3, dBm | -7.04 to -8.38 | -7.67 to -9.05 | +0.05 (ss_hot) to -0.78 (ff_hot_bcs) | -0.34 to -0.47 | layout: the X pole at the 2.45 GHz tones; Rdeg: the pair's a3 |
+    | DSB noise estimate, dB | 5.34 to 7.62 | 4.99 to 7.41 | +0.18 to +0.23 | -0.45 to -0.50 | the gain ahead of the loads' noise |
+    | LO rejection, worst of 30, dB | 61.4 | 60.45 | -0.33 | -0.62 | the pair's larger gain for the LO's coupling into X |
+    | C_X, fF | 325 to 358 | 385 to 412 | +60 | 0 | wiring between the fingers (note 31) |
+    | X pole, GHz | 7.50 to 8.44 | 6.54 to 7.63 | -13 % | +3 % | C_X |
+    | DC-fit a3, A/V^3 (tt) | -0.102 | -0.136 | 0 | +33 % | degeneration |
+    | X ripple at the LO rate, V (tt) | 0.035 | 0.027 | -24 % | 0 | C_X filters the LO's pulses at X |
+
+    The gain-loss breakdown at tt (bench gainloss): X pole -0.76 to -0.97 dB, c from 0.88 to 0.87 (-1.07
+    to -1.24 dB), the pair's and bleed's share -1.80 to -1.94 dB. Power, the bias loop's rows and the
+    buffer's gain moved by less than the bounds.
