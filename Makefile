@@ -8,6 +8,7 @@
 # layout-png      doc/trabim_core_layout.png from the built layout
 # iip3-extracted  two-tone IIP3 on the extracted core at tt, recorded in doc/records/
 # crossings       the crossed corners, once on a block change (not in CI)
+# model-test      the model's self-test under Icarus and Verilator
 # Needs ngspice 45, the kit under PDK_ROOT, signoff, and a Python with the
 # klayout module (PYTHON_EXE; see the README).
 
@@ -21,7 +22,7 @@ CORE := signoff/trabim_core.toml
 GDS := build/layout/trabim_core.gds
 EXTRACTED := build/layout/trabim_core.extracted.spice
 
-.PHONY: demo test gds layout layout-png iip3-extracted crossings check-tools clean
+.PHONY: demo test gds layout layout-png iip3-extracted crossings model-test check-tools clean
 
 check-tools:
 	@for tool in ngspice $(SIGNOFF) python3; do \
@@ -61,6 +62,12 @@ test: layout
 crossings: check-tools
 	$(SIGNOFF) sim tests/cases/crossings.toml oppoint conversion gm ifbuf twotone startup \
 	  --corner ss_cold_bcs,tt_wcs,tt_bcs
+
+# Known answers (gain, IIP3 with a3 = 0, P1dB against the clip, LO phase) on the typical test
+# parameters, then a missing and five broken parameter files, each of which must stop the model.
+model-test:
+	model/run_model.sh icarus selftest tests/cases/model_params_tt.txt
+	model/run_model.sh verilator selftest tests/cases/model_params_tt.txt
 
 clean:
 	rm -rf build

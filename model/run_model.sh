@@ -14,46 +14,49 @@
 # message. Exits non-zero on any failure.
 set -u
 
-SIM=${1:?SIM}
-MODE=${2:?MODE}
-PARAMS=${3:?PARAMS}
+[ $# -ge 3 ] || { echo "usage: model/run_model.sh icarus|verilator MODE PARAMS [OUT]"; exit 1; }
+SIM=$1
+MODE=$2
+PARAMS=$3
 OUT=${4:-}
 SRC="model/trabim_model.sv model/tb_trabim_model.sv"
 DIR=build/model/$SIM
 BIN=$DIR/tb_trabim_model
 
-# ---- build ---------------------------------------------------------------------
-stale=1
-if [ -x "$BIN" ]; then
-  stale=0
-  for f in $SRC; do [ "$f" -nt "$BIN" ] && stale=1; done
-fi
-if [ $stale = 1 ]; then
-  mkdir -p "$DIR"
-  case $SIM in
-    icarus)
-      iverilog -g2012 -Wall -o "$BIN" $SRC || { echo "model build failed: $SIM"; exit 1; } ;;
-    verilator)
-      verilator --binary --timing -j 1 -Wall -Wno-DECLFILENAME --top-module tb_trabim_model \
-        -Mdir "$DIR" -o tb_trabim_model $SRC > "$DIR/build.log" 2>&1 \
-        || { cat "$DIR/build.log"; echo "model build failed: $SIM"; exit 1; } ;;
-    *) echo "unknown simulator: $SIM"; exit 1 ;;
-  esac
-fi
 case $SIM in
   icarus)    RUN="vvp -n $BIN" ;;
   verilator) RUN="$BIN +verilator+quiet" ;;
+  *)         echo "unknown simulator: $SIM"; exit 1 ;;
 esac
 
-# ---- one run -------------------------------------------------------------------
+# ---- build -------------------------------------------------------------------
+# under a lock, as corners may run side by side
+build() {
+  for f in $SRC; do [ -x "$BIN" ] && [ ! "$f" -nt "$BIN" ] || stale=1; done
+  [ -n "${stale:-}" ] || return 0
+  case $SIM in
+    icarus)
+      iverilog -g2012 -Wall -o "$BIN" $SRC ;;
+    verilator)
+      verilator --binary --timing -j 1 -Wall -Wno-DECLFILENAME --top-module tb_trabim_model \
+        -Mdir "$DIR" -o tb_trabim_model $SRC > "$DIR/build.log" 2>&1 || { cat "$DIR/build.log"; false; } ;;
+  esac
+}
+mkdir -p "$DIR"
+( flock 9 && build ) 9> "$DIR/build.lock" || { echo "model build failed: $SIM"; exit 1; }
+LOG=$DIR/run.$$.log
+CASES=$DIR/cases.$$
+trap 'rm -rf "$LOG" "$CASES"' EXIT
+
+# ---- one run -----------------------------------------------------------------
 now() { date +%s.%N; }
 # run MODE PARAMS [OUT]: the bench's lines, and its time in $run_s
 run() {
   t0=$(now)
-  $RUN +mode=$1 +params=$2 ${3:++out=$3} > "$DIR/run.log" 2>&1
+  $RUN +mode=$1 +params=$2 ${3:++out=$3} > "$LOG" 2>&1
   rc=$?
   run_s=$(echo "$(now) $t0" | awk '{ printf "%.3f", $1 - $2 }')
-  grep -v -e '^- ' "$DIR/run.log"
+  grep -v -e '^- ' "$LOG"
   return $rc
 }
 
@@ -61,11 +64,12 @@ fail=0
 run "$MODE" "$PARAMS" "$OUT" || fail=1
 [ "$MODE" = conversion ] && echo "model_run_s = $run_s" || echo "${MODE}_run_s = $run_s"
 
-# ---- selftest: conversion time, broken files -----------------------------------
+# ---- selftest: conversion time, broken files ---------------------------------
 if [ "$MODE" = selftest ]; then
+  grep -q '^selftest_failures = 0$' "$LOG" || { echo "FAIL selftest did not finish clean"; fail=1; }
   run conversion "$PARAMS" > /dev/null || fail=1
+  grep -q '^cg_db = ' "$LOG" || { echo "FAIL conversion printed no cg_db"; fail=1; }
   echo "model_run_s = $run_s"
-  CASES=$DIR/cases
   mkdir -p "$CASES"
   sed 's/^a1 .*/a1       15.1e-3x/'                     "$PARAMS" > "$CASES/unparsable.txt"
   sed '/^a1 /d'                                       "$PARAMS" > "$CASES/missing_name.txt"
@@ -76,10 +80,10 @@ if [ "$MODE" = selftest ]; then
   while read -r name file msg; do
     if run conversion "$file" > /dev/null; then
       echo "FAIL (e) $name: the model ran on $file"; fail=1
-    elif grep -q "$msg" "$DIR/run.log"; then
+    elif grep -q "$msg" "$LOG"; then
       echo "PASS (e) $name: exit non-zero, \"$msg\""
     else
-      echo "FAIL (e) $name: exit non-zero without \"$msg\":"; tail -3 "$DIR/run.log"; fail=1
+      echo "FAIL (e) $name: exit non-zero without \"$msg\":"; tail -3 "$LOG"; fail=1
     fi
   done <<EOF
 missing_file     $CASES/no_such_file.txt      cannot open parameter file

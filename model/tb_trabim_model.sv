@@ -13,7 +13,7 @@
 
 module tb_trabim_model;
 
-// ---- conditions --------------------------------------------------------------
+// ---- conditions -------------------------------------------------------------
 localparam real PI       = 3.14159265358979;
 localparam real DT       = 1.0e-12;      // s, step
 localparam real F_RF     = 2.44e9;       // Hz, tone 1
@@ -27,14 +27,14 @@ localparam int  N_CONV   = 50000;        // 50 ns, 20 MHz period
 localparam int  N_TT     = 100000;       // 100 ns, 10 MHz period
 localparam int  N_PTS    = 200;          // sweep points at most
 
-// ---- limits of the self-test ---------------------------------------------------
+// ---- limits of the self-test ------------------------------------------------
 localparam real TOL_GAIN_DB  = 0.2;      // (a)
 localparam real MIN_IIP3_DBM = 10.0;     // (b), a3 = 0
 localparam real MIN_P1DB_DB  = 2.0;      // (c), i_sw halved
 localparam real MIN_LIM_SLOPE = 4.0;     // (b2), dB/dB, a3 = 0
 localparam real TOL_PHASE    = 5.0;      // (d), degrees off 180
 
-// ---- model -------------------------------------------------------------------
+// ---- model ------------------------------------------------------------------
 logic   clk      = 1'b0;
 real    v_rf     = 0.0;
 real    v_lo     = 0.0;
@@ -47,7 +47,7 @@ real    n        = 0.0;                  // steps run, real for speed
 
 trabim_model #(.T_STEP(DT)) dut (.clk(clk), .v_rf(v_rf), .v_lo(v_lo), .v_if(v_if), .i_dd(i_dd));
 
-// ---- sources -----------------------------------------------------------------
+// ---- sources ----------------------------------------------------------------
 function automatic real emf(input real p_dbm);
   emf = $sqrt(8.0 * 100.0 * 1.0e-3 * 10.0**(p_dbm / 10.0));
 endfunction
@@ -83,7 +83,7 @@ task automatic settle(input real t_min, input real n_tau);
   repeat (n_set) step();
 endtask
 
-// ---- single-bin DFT ------------------------------------------------------------
+// ---- single-bin DFT ---------------------------------------------------------
 int  n_bin;
 real bin_f  [4];                          // Hz
 real bin_a  [4];                          // V, peak
@@ -106,7 +106,7 @@ task automatic measure(input int n_win);
   end
 endtask
 
-// ---- figures -----------------------------------------------------------------
+// ---- figures ----------------------------------------------------------------
 // conversion gain over the gates at one level, its phasor in bin 0; a short
 // settle after a small step of level
 task automatic convert(input real p_dbm, input bit short, output real cg_db);
@@ -120,11 +120,12 @@ task automatic convert(input real p_dbm, input bit short, output real cg_db);
   cg_db = 20.0 * $log10(bin_a[0] / (dut.k_in * e1));
 endtask
 
-// two tones at two levels, as benches/twotone.sp reads them
+// two tones at one or two levels, as benches/twotone.sp reads them; the
+// slope needs both
 real pf [2], pim [2];
 
-task automatic twotone(output real iip3_dbm, output real im3_slope);
-  for (int k = 0; k < 2; k++) begin
+task automatic twotone(input int n_lvl, output real iip3_dbm, output real im3_slope);
+  for (int k = 0; k < n_lvl; k++) begin
     e1 = emf(k == 0 ? P_TT_LO : P_TT_HI);
     e2 = e1;
     settle(10.0e-9, 12.0);
@@ -137,12 +138,12 @@ task automatic twotone(output real iip3_dbm, output real im3_slope);
     pf[k]  = 10.0 * $log10((bin_a[1]**2 + bin_a[2]**2) / 2.0);
     pim[k] = 10.0 * $log10((bin_a[0]**2 + bin_a[3]**2) / 2.0);
   end
-  iip3_dbm   = P_TT_LO - (pim[0] - pf[0]) / 2.0;
-  im3_slope  = (pim[1] - pim[0]) / (P_TT_HI - P_TT_LO);
+  iip3_dbm  = P_TT_LO - (pim[0] - pf[0]) / 2.0;
+  im3_slope = (n_lvl == 2) ? (pim[1] - pim[0]) / (P_TT_HI - P_TT_LO) : 0.0;
 endtask
 
-// gain against level from P_CONV in 1 dB steps, 0.5 dB past 0.5 dB of drop;
-// coarse: 2 dB while the drop is under 0.2 dB (the self-test's)
+// gain against level from P_CONV in 1 dB steps, 0.25 dB past 0.5 dB of
+// drop; coarse: 2 dB while the drop is under 0.2 dB (the self-test's)
 real sw_pin [N_PTS], sw_cg [N_PTS];
 int  sw_n;
 
@@ -158,7 +159,7 @@ task automatic sweep(input bit coarse, output real p1db_dbm, output bit found);
     sw_cg[sw_n]  = g;
     drop = sw_cg[0] - g;
     sw_n++;
-    p = p + ((drop > 0.5) ? 0.5 : (coarse && drop < 0.2) ? 2.0 : 1.0);
+    p = p + ((drop > 0.5) ? 0.25 : (coarse && drop < 0.2) ? 2.0 : 1.0);
   end
   p1db_dbm = 0.0;
   if (drop > 1.0) begin
@@ -168,7 +169,7 @@ task automatic sweep(input bit coarse, output real p1db_dbm, output bit found);
   end
 endtask
 
-// ---- reference -----------------------------------------------------------------
+// ---- reference --------------------------------------------------------------
 // (2/pi) c a1 |Z_L| a_buf from the model's parameters, c interpolated here
 function automatic real gain_ref_db(input real f_if);
   real x, c, zl;
@@ -182,7 +183,7 @@ function automatic real gain_ref_db(input real f_if);
   gain_ref_db = 20.0 * $log10(2.0 / PI * c * dut.a1 * zl * dut.a_buf);
 endfunction
 
-// ---- modes -------------------------------------------------------------------
+// ---- modes ------------------------------------------------------------------
 string mode, params, out;
 int    n_fail = 0;
 int    fd;
@@ -190,6 +191,12 @@ int    fd;
 task automatic verdict(input bit ok, input string what);
   $display("%s %s", ok ? "PASS" : "FAIL", what);
   if (!ok) n_fail++;
+endtask
+
+// a figure as "name = number"; one that is not finite ends the run
+task automatic show(input string name, input real x);
+  if (!(x == x && x - x == 0.0)) $fatal(1, "tb: %s is not finite (%g)", name, x);
+  $display("%s = %.6g", name, x);
 endtask
 
 task automatic open_out();
@@ -203,24 +210,24 @@ endtask
 task automatic mode_conversion();
   real cg;
   convert(P_CONV, 1'b0, cg);
-  $display("pin_dbm = %.2f", P_CONV);
-  $display("v_gate_pk = %.6e", dut.k_in * emf(P_CONV));
-  $display("v_if_pk = %.6e", bin_a[0]);
-  $display("cg_db = %.4f", cg);
-  $display("cg_phase_deg = %.3f", bin_ph[0]);
-  $display("i_dd_ma = %.4f", i_dd * 1.0e3);
-  $display("power_mw = %.4f", dut.vdd * i_dd * 1.0e3);
+  show("pin_dbm", P_CONV);
+  show("v_gate_pk", dut.k_in * emf(P_CONV));
+  show("v_if_pk", bin_a[0]);
+  show("cg_db", cg);
+  show("cg_phase_deg", bin_ph[0]);
+  show("i_dd_ma", i_dd * 1.0e3);
+  show("power_mw", dut.vdd * i_dd * 1.0e3);
 endtask
 
 task automatic mode_twotone();
   real iip3, slope;
-  twotone(iip3, slope);
-  $display("im3_dbc = %.3f", pim[0] - pf[0]);
-  $display("im3_hi_dbc = %.3f", pim[1] - pf[1]);
-  $display("tone_slope = %.4f", (pf[1] - pf[0]) / (P_TT_HI - P_TT_LO));
-  $display("im3_slope = %.4f", slope);
-  $display("iip3_hi_dbm = %.3f", P_TT_HI - (pim[1] - pf[1]) / 2.0);
-  $display("iip3_dbm = %.3f", iip3);
+  twotone(2, iip3, slope);
+  show("im3_dbc", pim[0] - pf[0]);
+  show("im3_hi_dbc", pim[1] - pf[1]);
+  show("tone_slope", (pf[1] - pf[0]) / (P_TT_HI - P_TT_LO));
+  show("im3_slope", slope);
+  show("iip3_hi_dbm", P_TT_HI - (pim[1] - pf[1]) / 2.0);
+  show("iip3_dbm", iip3);
 endtask
 
 task automatic mode_sweep();
@@ -230,13 +237,13 @@ task automatic mode_sweep();
   open_out();
   if (fd != 0) $fwrite(fd, "pin_dbm,cg_db\n");
   for (int k = 0; k < sw_n; k++) begin
-    $display("pin_dbm_%0d = %.2f", k, sw_pin[k]);
-    $display("cg_db_%0d = %.4f", k, sw_cg[k]);
+    show($sformatf("pin_dbm_%0d", k), sw_pin[k]);
+    show($sformatf("cg_db_%0d", k), sw_cg[k]);
     if (fd != 0) $fwrite(fd, "%.2f,%.4f\n", sw_pin[k], sw_cg[k]);
   end
   if (fd != 0) $fclose(fd);
   if (!found) $fatal(1, "tb: gain not 1 dB down by 0 dBm, no p1db");
-  $display("p1db_dbm = %.3f", p1db);
+  show("p1db_dbm", p1db);
 endtask
 
 task automatic mode_lo_sweep();
@@ -249,7 +256,7 @@ task automatic mode_lo_sweep();
     dut.set("a_lo", x);
     a_lo_src = x;
     convert(P_CONV, 1'b0, cg);
-    $display("cg_db_alo_0p%02d = %.4f", k, cg);
+    show($sformatf("cg_db_alo_0p%02d", k), cg);
     if (fd != 0) $fwrite(fd, "%.2f,%.4f\n", x, cg);
   end
   if (fd != 0) $fclose(fd);
@@ -268,8 +275,8 @@ task automatic mode_selftest();
   convert(P_CONV, 1'b0, cg);
   ph     = bin_ph[0];
   ref_db = gain_ref_db(F_RF - F_LO);
-  $display("st_a_cg_db = %.4f", cg);
-  $display("st_a_ref_db = %.4f", ref_db);
+  show("st_a_cg_db", cg);
+  show("st_a_ref_db", ref_db);
   verdict(cg - ref_db <= TOL_GAIN_DB && ref_db - cg <= TOL_GAIN_DB,
           $sformatf("(a) small-signal gain %.4f dB against (2/pi) c a1 |Z_L| a_buf %.4f dB, error %.4f dB, limit %.1f",
                     cg, ref_db, cg - ref_db, TOL_GAIN_DB));
@@ -281,9 +288,9 @@ task automatic mode_selftest();
   dph = ph2 - ph;
   while (dph > 180.0)   dph -= 360.0;
   while (dph <= -180.0) dph += 360.0;
-  $display("st_d_phase_deg = %.3f", ph);
-  $display("st_d_phase_swapped_deg = %.3f", ph2);
-  $display("st_d_rotation_deg = %.3f", dph);
+  show("st_d_phase_deg", ph);
+  show("st_d_phase_swapped_deg", ph2);
+  show("st_d_rotation_deg", dph);
   verdict((dph < 0.0 ? -dph : dph) >= 180.0 - TOL_PHASE && cg2 - cg < 0.01 && cg - cg2 < 0.01,
           $sformatf("(d) LO phases swapped: IF rotated %.3f deg (180 +- %.0f), gain %.4f against %.4f dB",
                     dph, TOL_PHASE, cg2, cg));
@@ -291,19 +298,19 @@ task automatic mode_selftest();
   dut.set("a3", 0.0);
   dut.set("i_sw", 1.0e3 * i_sw_0);
   dut.set("v_lim", 1.0e3 * v_lim_0);
-  twotone(iip3, slope);
-  $display("st_b_iip3_dbm = %.3f", iip3);
-  $display("st_b_im3_dbc = %.3f", pim[0] - pf[0]);
+  twotone(1, iip3, slope);
+  show("st_b_iip3_dbm", iip3);
+  show("st_b_im3_dbc", pim[0] - pf[0]);
   verdict(iip3 > MIN_IIP3_DBM,
           $sformatf("(b) IIP3 with a3 = 0, clip and limit away: %.2f dBm, above %.0f dBm (IM3 %.1f dBc)",
                     iip3, MIN_IIP3_DBM, pim[0] - pf[0]));
   // (b2) a3 = 0, clip and limit as given: the limit's product grows faster than cubic
   dut.set("i_sw", i_sw_0);
   dut.set("v_lim", v_lim_0);
-  twotone(iip3, slope);
+  twotone(2, iip3, slope);
   dut.set("a3", a3_0);
-  $display("st_b2_iip3_dbm = %.3f", iip3);
-  $display("st_b2_im3_slope = %.3f", slope);
+  show("st_b2_iip3_dbm", iip3);
+  show("st_b2_im3_slope", slope);
   verdict(slope > MIN_LIM_SLOPE,
           $sformatf("(b2) a3 = 0, limit as given: IM3 slope %.2f dB/dB, above %.1f (a cubic term reads 3), IIP3 %.2f dBm",
                     slope, MIN_LIM_SLOPE, iip3));
@@ -312,8 +319,8 @@ task automatic mode_selftest();
   dut.set("i_sw", i_sw_0 / 2.0);
   sweep(1'b1, p2, f2);
   dut.set("i_sw", i_sw_0);
-  $display("st_c_p1db_dbm = %.3f", p1);
-  $display("st_c_p1db_half_isw_dbm = %.3f", p2);
+  show("st_c_p1db_dbm", p1);
+  show("st_c_p1db_half_isw_dbm", p2);
   verdict(f1 && f2 && p1 - p2 > MIN_P1DB_DB,
           $sformatf("(c) P1dB %.3f dBm, %.3f dBm with i_sw halved: %.2f dB lower, more than %.0f",
                     p1, p2, p1 - p2, MIN_P1DB_DB));

@@ -1,7 +1,8 @@
 // -----------------------------------------------------------------------------
 // trabim_model.sv   Trabim mixer, real-number model at 1 ps
 // -----------------------------------------------------------------------------
-// One clock edge is one step of T_STEP. Equations in the order of the signal:
+// One rising clock edge is one step of T_STEP; inputs are read at the edge
+// and the outputs follow it. Equations in the order of the signal:
 //
 //   v_g  = k_in v_rf                           gate voltage
 //   i    = a1 v_g + a3 v_g^3                   pair current
@@ -17,22 +18,36 @@
 // differential voltage is OP - ON. rl and cl are per side, each side to AC
 // ground, so v_l = i_c Z_L exactly: a capacitor C across OP and ON counts as
 // 2 C in cl, and the differential impedance is 2 Z_L. The small-signal gain
-// is therefore |v_if / v_g| = (2/pi) c a1 |Z_L(f_IF)| a_buf.
+// is therefore |v_if / v_g| = (2/pi) c a1 |Z_L(f_IF)| a_buf: a +-1 square
+// wave has 4/pi of fundamental, and half of it lands at the difference.
 // The load's inversion is not carried: v_l is positive for positive i_c. The
 // circuit's sign depends on pin naming; only |CG| is compared.
 // c holds everything the hard sign leaves out: finite LO edges and the X-node
 // pole at 2.44 GHz, so there is no separate pole at X.
-// The limiter has no small-signal cubic term (its first term is 7th order at
-// p = 6), so the IIP3 stays that of a3.
+// The limiter has no small-signal cubic term: its first correction is of
+// order p + 1, so the IIP3 stays that of a3. It is not nothing: at p = 6 and
+// 0.45 V with 13 dB of gain it reads +8 dBm at -34 dBm a tone when a3 = 0.
 //
 // Parameters come from a text file through task load(path), one "name value"
 // a line, SI units, "#" comments; every name below must be given once, and
 // any fault ends the run with $fatal. Task set(name, value) changes one later.
+// What a bench measures for each:
+//   k_in     |V(GP) - V(GN)| / |EMF| at 2.44 GHz, EMF of the 100 ohm source
+//   a1, a3   odd fit of I(OP) - I(ON) against V(GP) - V(GN), switches steered
+//   i_sw     DC current of one switch pair, (1 - b) I_D
+//   c_02..06 (pi/2) |I(OP) - I(ON)| at 20 MHz / (a1 |V(GP) - V(GN)|), core with
+//            OP and ON held, small RF, LO source alo = 0.2 .. 0.6 V
+//   a_lo     LO source open-circuit peak a side (alo of lo_source.spice)
+//   rl, cl   from Z(OP, ON) = 2 rl / (1 + s rl cl), VDD at AC ground
+//   v_lim, p fitted to the mixer's compression with a3 and the clip in place;
+//            v_lim is the peak that OP - ON tends to
+//   a_buf    (IFP - IFN) / (OP - ON) at 20 MHz into 1 pF || 10 kohm
+//   i_dd     mean supply current, LO running; vdd the supply
 
 `timescale 1ps/1fs
 
 module trabim_model #(
-  parameter real T_STEP = 1.0e-12         // s, one clock period
+  parameter real T_STEP = 1.0e-12         // s, a clock period
 ) (
   input  logic clk,                       // one step a rising edge
   input  real  v_rf,                      // V, source EMF, differential
@@ -41,7 +56,7 @@ module trabim_model #(
   output real  i_dd                       // A, supply current
 );
 
-// ---- parameters ----------------------------------------------------------
+// ---- parameters -------------------------------------------------------------
 typedef enum int {
   K_IN, A1, A3, I_SW,
   C_02, C_03, C_04, C_05, C_06, A_LO,
@@ -80,7 +95,7 @@ real k_in, a1, a3, i_sw;
 real c_tab [5];
 real a_lo, rl, cl, v_lim, p, a_buf, vdd;
 
-// ---- derived ---------------------------------------------------------------
+// ---- derived ----------------------------------------------------------------
 real c;                                   // switching factor at a_lo
 real e_l;                                 // load pole, decay a step
 
@@ -115,11 +130,11 @@ task automatic derive();
   if (k < 0) k = 0;
   if (k > 3) k = 3;
   c = c_tab[k] + (x - k) * (c_tab[k+1] - c_tab[k]);
-  // exact for a current held over the step
+  // load pole
   e_l = $exp(-T_STEP / (rl * cl));
 endtask
 
-// ---- parameter file ------------------------------------------------------------
+// ---- parameter file ---------------------------------------------------------
 function automatic int index_of(input string name);
   index_of = -1;
   for (int i = 0; i < NPAR; i++)
@@ -219,8 +234,8 @@ task automatic set(input string name, input real value);
   derive();
 endtask
 
-// ---- signal path -----------------------------------------------------------
-real v_g, i_gm, i_p, i_n, v_lo_1, lo_sgn, i_c, v_l, v_o;
+// ---- signal path ------------------------------------------------------------
+real v_g, i_gm, i_s, i_p, i_n, v_lo_1, lo_sgn, i_c, v_l, v_o;
 
 initial begin
   v_lo_1 = 0.0;
@@ -230,18 +245,18 @@ end
 // transconductor
 assign v_g    = k_in * v_rf;
 assign i_gm   = a1 * v_g + a3 * v_g**3;
-// starvation: each side's switch current stays within 0 .. 2 i_sw
-assign i_p    = (i_sw + i_gm / 2.0 < 0.0)      ? 0.0
-              : (i_sw + i_gm / 2.0 > 2.0*i_sw) ? 2.0 * i_sw
-              :  i_sw + i_gm / 2.0;
+// starvation: a side's switch current stays within 0 .. 2 i_sw
+assign i_s    = i_sw + i_gm / 2.0;
+assign i_p    = (i_s < 0.0) ? 0.0 : (i_s > 2.0 * i_sw) ? 2.0 * i_sw : i_s;
 assign i_n    = 2.0 * i_sw - i_p;
-// commutation: sgn(v_lo) over the last step, the crossing placed by linear
-// interpolation. A sign sampled on the 1 ps grid moves each LO edge by up to
-// 1 ps, and the spurs of that reach 10 and 40 MHz at -80 dBc.
+// commutation: sgn(v_lo) averaged over the last step, the crossing placed by
+// linear interpolation, (v_lo + v_lo_1) / |v_lo - v_lo_1| on a crossing step.
+// A sign sampled on the 1 ps grid moves each LO edge by up to 1 ps, and the
+// spurs of that land on 10 and 40 MHz at -80 dBc.
 assign lo_sgn = ((v_lo >= 0.0) == (v_lo_1 >= 0.0)) ? ((v_lo >= 0.0) ? 1.0 : -1.0)
               : (v_lo + v_lo_1) / ((v_lo >= 0.0) ? v_lo - v_lo_1 : v_lo_1 - v_lo);
 assign i_c    = c * lo_sgn * (i_p - i_n);
-// load pole
+// load pole, exact for a current held over the step
 always @(posedge clk) begin
   if (!loaded) $fatal(1, "trabim_model: stepped before its parameters were loaded");
   v_lo_1 <= v_lo;

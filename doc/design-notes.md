@@ -218,3 +218,24 @@ wiring estimates (design review, section 1).
     The gain-loss breakdown at tt (bench gainloss): X pole -0.76 to -0.97 dB, c from 0.88 to 0.87 (-1.07
     to -1.24 dB), the pair's and bleed's share -1.80 to -1.94 dB. Power, the bias loop's rows and the
     buffer's gain moved by less than the bounds.
+
+## 4. The real-number model
+
+The model `model/trabim_model.sv` and its bench, run by `model/run_model.sh` under Icarus and Verilator on
+the hand-written test parameters `tests/cases/model_params_tt.txt` (not measured values).
+
+33. **The LO's sign sampled on the 1 ps grid made IM3 of its own.** With a3 = 0 and the clip and limit
+    moved 1000 times away, the two-tone read -80 dBc at 10 and 40 MHz, an intercept of +6 dBm, under the
+    +10 dBm of the self-test (DR8). Cause: each LO edge moved to the next picosecond, a pattern that
+    repeats every 100 ns, and its spurs land on the product bins. Fix: the sign is averaged over the step,
+    its crossing placed by linear interpolation (exact on the trapezoid's edge): -157 dBc, +44.6 dBm. The
+    IF phase moved by 0.44 degrees, half a step of the LO.
+34. **The limit is not free at -34 dBm.** At the test values (V_lim 0.45 V, p 6, 13.3 dB) the limit
+    alone, with a3 = 0, reads +8.0 dBm at -34 dBm a tone, a seventh-order product (slope 6.9 dB/dB); the
+    model's IIP3 is -6.58 dBm where a3 alone gives -6.43. So the self-test holds the +10 dBm check with the
+    clip and limit away, and checks the limit's slope (above 4 dB/dB) apart; a fit with p near 4 costs
+    more of the intercept read at -34 dBm.
+35. **Icarus took 33 s for the self-test.** Every real variable that a process reads goes through
+    Icarus's VPI layer (about 8 us a step for bench and model). Fix: the self-test's sweeps take 2 dB
+    steps while the gain is flat, the step count is a real, the model calls no function a step, and the
+    check with a3 = 0 reads one level: 17 s (Verilator 1.3 s).
