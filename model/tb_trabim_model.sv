@@ -43,7 +43,10 @@ real    e1       = 0.0;                  // V, EMF peak, tone 1
 real    e2       = 0.0;                  // V, EMF peak, tone 2
 real    a_lo_src = 0.4;                  // V, LO peak a side
 real    lo_pol   = 1.0;                  // -1 swaps the LO phases
+real    lo_amp;                          // V, LO peak, differential
 real    n        = 0.0;                  // steps run, real for speed
+
+assign  lo_amp   = lo_pol * 2.0 * a_lo_src;
 
 trabim_model #(.T_STEP(DT)) dut (.clk(clk), .v_rf(v_rf), .v_lo(v_lo), .v_if(v_if), .i_dd(i_dd));
 
@@ -57,22 +60,53 @@ localparam real LO_TURN = F_LO * DT;               // turns a step
 localparam real LO_EDGE = F_LO * T_EDGE / 2.0;     // half an edge, turns
 real lo_ph = 0.0;
 
-// sources at t = n DT, the model's clock edge, n advanced
-task step();
-  real t, d, w;
-  t     = n * DT;
-  v_rf  = e1 * $sin(2.0 * PI * F_RF * t);
-  if (e2 != 0.0) v_rf = v_rf + e2 * $sin(2.0 * PI * F_RF2 * t);
-  // distance to the nearer crossing, in turns
-  d     = (lo_ph < 0.25) ? lo_ph : (lo_ph < 0.75) ? 0.5 - lo_ph : lo_ph - 1.0;
-  w     = d / LO_EDGE;
-  w     = (w > 1.0) ? 1.0 : (w < -1.0) ? -1.0 : w;
-  v_lo  = lo_pol * 2.0 * a_lo_src * w;
-  #0.5 clk = 1'b1;
-  #0.5 clk = 1'b0;
-  n     = n + 1.0;
-  lo_ph = lo_ph + LO_TURN;
-  if (lo_ph >= 1.0) lo_ph = lo_ph - 1.0;
+// ---- stepping and single-bin DFT --------------------------------------------
+real bin_f  [4];                          // Hz; 1 or 4 bins
+real bin_a  [4];                          // V, peak
+real bin_ph [4];                          // degrees
+
+// n_run steps: sources at t = n DT, the model's clock edge, the DFT of the
+// first nb bins over these steps. Bins unrolled: Icarus reads array elements
+// in a loop at a third of its speed.
+task automatic run(input int n_run, input int nb);
+  real t, d, w0, w1, w2, w3, c0, c1, c2, c3, s0, s1, s2, s3;
+  w0 = 2.0 * PI * bin_f[0];  c0 = 0.0;  s0 = 0.0;
+  w1 = 2.0 * PI * bin_f[1];  c1 = 0.0;  s1 = 0.0;
+  w2 = 2.0 * PI * bin_f[2];  c2 = 0.0;  s2 = 0.0;
+  w3 = 2.0 * PI * bin_f[3];  c3 = 0.0;  s3 = 0.0;
+  repeat (n_run) begin
+    t     = n * DT;
+    v_rf  = e1 * $sin(2.0 * PI * F_RF * t);
+    if (e2 != 0.0) v_rf = v_rf + e2 * $sin(2.0 * PI * F_RF2 * t);
+    // distance to the nearer crossing, in turns
+    d     = (lo_ph < 0.25) ? lo_ph : (lo_ph < 0.75) ? 0.5 - lo_ph : lo_ph - 1.0;
+    v_lo  = lo_amp * ((d > LO_EDGE) ? 1.0 : (d < -LO_EDGE) ? -1.0 : d / LO_EDGE);
+    #0.5 clk = 1'b1;
+    #0.5 clk = 1'b0;
+    if (nb > 0) begin
+      c0 = c0 + v_if * $cos(w0 * t);
+      s0 = s0 + v_if * $sin(w0 * t);
+      if (nb > 1) begin
+        c1 = c1 + v_if * $cos(w1 * t);
+        s1 = s1 + v_if * $sin(w1 * t);
+        c2 = c2 + v_if * $cos(w2 * t);
+        s2 = s2 + v_if * $sin(w2 * t);
+        c3 = c3 + v_if * $cos(w3 * t);
+        s3 = s3 + v_if * $sin(w3 * t);
+      end
+    end
+    n     = n + 1.0;
+    lo_ph = lo_ph + LO_TURN;
+    if (lo_ph >= 1.0) lo_ph = lo_ph - 1.0;
+  end
+  bin_a[0]  = 2.0 / n_run * $sqrt(c0 * c0 + s0 * s0);
+  bin_a[1]  = 2.0 / n_run * $sqrt(c1 * c1 + s1 * s1);
+  bin_a[2]  = 2.0 / n_run * $sqrt(c2 * c2 + s2 * s2);
+  bin_a[3]  = 2.0 / n_run * $sqrt(c3 * c3 + s3 * s3);
+  bin_ph[0] = $atan2(-s0, c0) * 180.0 / PI;
+  bin_ph[1] = $atan2(-s1, c1) * 180.0 / PI;
+  bin_ph[2] = $atan2(-s2, c2) * 180.0 / PI;
+  bin_ph[3] = $atan2(-s3, c3) * 180.0 / PI;
 endtask
 
 // at least t_min and n_tau load time constants
@@ -80,30 +114,7 @@ task automatic settle(input real t_min, input real n_tau);
   int n_set;
   n_set = int'(n_tau * dut.rl * dut.cl / DT);
   if (n_set < int'(t_min / DT)) n_set = int'(t_min / DT);
-  repeat (n_set) step();
-endtask
-
-// ---- single-bin DFT ---------------------------------------------------------
-int  n_bin;
-real bin_f  [4];                          // Hz
-real bin_a  [4];                          // V, peak
-real bin_ph [4];                          // degrees
-
-task automatic measure(input int n_win);
-  real t, sc [4], ss [4];
-  for (int b = 0; b < n_bin; b++) begin sc[b] = 0.0; ss[b] = 0.0; end
-  repeat (n_win) begin
-    t = n * DT;
-    step();
-    for (int b = 0; b < n_bin; b++) begin
-      sc[b] += v_if * $cos(2.0 * PI * bin_f[b] * t);
-      ss[b] += v_if * $sin(2.0 * PI * bin_f[b] * t);
-    end
-  end
-  for (int b = 0; b < n_bin; b++) begin
-    bin_a[b]  = 2.0 / n_win * $sqrt(sc[b] * sc[b] + ss[b] * ss[b]);
-    bin_ph[b] = $atan2(-ss[b], sc[b]) * 180.0 / PI;
-  end
+  run(n_set, 0);
 endtask
 
 // ---- figures ----------------------------------------------------------------
@@ -114,9 +125,8 @@ task automatic convert(input real p_dbm, input bit short, output real cg_db);
   e2 = 0.0;
   if (short) settle(3.0e-9, 6.0);
   else       settle(10.0e-9, 12.0);
-  n_bin    = 1;
   bin_f[0] = F_RF - F_LO;
-  measure(N_CONV);
+  run(N_CONV, 1);
   cg_db = 20.0 * $log10(bin_a[0] / (dut.k_in * e1));
 endtask
 
@@ -129,12 +139,11 @@ task automatic twotone(input int n_lvl, output real iip3_dbm, output real im3_sl
     e1 = emf(k == 0 ? P_TT_LO : P_TT_HI);
     e2 = e1;
     settle(10.0e-9, 12.0);
-    n_bin    = 4;
     bin_f[0] = 2.0 * F_RF - F_RF2 - F_LO;  // 10 MHz, IM3
     bin_f[1] = F_RF - F_LO;                // 20 MHz
     bin_f[2] = F_RF2 - F_LO;               // 30 MHz
     bin_f[3] = 2.0 * F_RF2 - F_RF - F_LO;  // 40 MHz, IM3
-    measure(N_TT);
+    run(N_TT, 4);
     pf[k]  = 10.0 * $log10((bin_a[1]**2 + bin_a[2]**2) / 2.0);
     pim[k] = 10.0 * $log10((bin_a[0]**2 + bin_a[3]**2) / 2.0);
   end

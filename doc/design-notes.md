@@ -235,7 +235,8 @@ the hand-written test parameters `tests/cases/model_params_tt.txt` (not measured
     model's IIP3 is -6.58 dBm where a3 alone gives -6.43. So the self-test holds the +10 dBm check with the
     clip and limit away, and checks the limit's slope (above 4 dB/dB) apart; a fit with p near 4 costs
     more of the intercept read at -34 dBm.
-35. **Icarus took 33 s for the self-test.** Every real variable that a process reads goes through
-    Icarus's VPI layer (about 8 us a step for bench and model). Fix: the self-test's sweeps take 2 dB
-    steps while the gain is flat, the step count is a real, the model calls no function a step, and the
-    check with a3 = 0 reads one level: 17 s (Verilator 1.3 s).
+35. **Icarus took 33 s for the self-test.** Every real that a process reads goes through Icarus's VPI
+    layer, and array elements read in a loop cost three times more (about 10 us a step, bench and
+    model). Fix: the DFT's bins unrolled into scalars, the step's work in one loop, the step count a
+    real, no function called in the model's path, the self-test's sweeps in 2 dB steps while the gain is
+    flat, and the check with a3 = 0 at one level: 10 s (Verilator 1.8 s).
