@@ -28,11 +28,11 @@ localparam int  N_TT     = 100000;       // 100 ns, 10 MHz period
 localparam int  N_PTS    = 200;          // sweep points at most
 
 // ---- limits of the self-test ------------------------------------------------
-localparam real TOL_GAIN_DB  = 0.2;      // (a)
-localparam real MIN_IIP3_DBM = 10.0;     // (b), a3 = 0
-localparam real MIN_P1DB_DB  = 2.0;      // (c), i_sw halved
+localparam real TOL_GAIN_DB   = 0.2;     // (a), dB
+localparam real MIN_IIP3_DBM  = 10.0;    // (b), a3 = 0, clip and limit away
 localparam real MIN_LIM_SLOPE = 4.0;     // (b2), dB/dB, a3 = 0
-localparam real TOL_PHASE    = 5.0;      // (d), degrees off 180
+localparam real MIN_P1DB_DB   = 2.0;     // (c), i_sw halved
+localparam real TOL_PHASE     = 5.0;     // (d), degrees off 180
 
 // ---- model ------------------------------------------------------------------
 logic   clk      = 1'b0;
