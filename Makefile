@@ -9,6 +9,9 @@
 # iip3-extracted  two-tone IIP3 on the extracted core at tt, recorded in doc/records/
 # crossings       the crossed corners, once on a block change (not in CI)
 # model-test      the model's self-test under Icarus and Verilator
+# bleed-sweep     bleed 0 to 70 %: gain, IIP3, switch headroom at 1.08 V (record)
+# model-sweeps    the model's compression and gain against LO, every corner (record)
+# plots           the datasheet's curves from the records
 # Needs ngspice 45, the kit under PDK_ROOT, signoff, and a Python with the
 # klayout module (PYTHON_EXE; see the README).
 
@@ -22,7 +25,8 @@ CORE := signoff/trabim_core.toml
 GDS := build/layout/trabim_core.gds
 EXTRACTED := build/layout/trabim_core.extracted.spice
 
-.PHONY: demo test gds layout layout-png iip3-extracted crossings model-test check-tools clean
+.PHONY: demo test gds layout layout-png iip3-extracted crossings model-test bleed-sweep model-sweeps plots \
+        check-tools clean
 
 check-tools:
 	@for tool in ngspice $(SIGNOFF) python3; do \
@@ -52,7 +56,7 @@ demo: layout
 	$(SIGNOFF) sim $(CONFIG) conversion compression twotone power noise oppoint gm gainloss --corner tt
 
 # The whole sign-off; it ends SIGNOFF OPEN while items on signoff/pending stay open, and fails otherwise.
-test: layout
+test: layout model-test
 	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 	@echo "== signoff/pending: what is not built or not met yet =="
@@ -68,6 +72,18 @@ crossings: check-tools
 model-test:
 	model/run_model.sh icarus selftest tests/cases/model_params_tt.txt
 	model/run_model.sh verilator selftest tests/cases/model_params_tt.txt
+
+# Records too long for CI, each written to doc/records/ with the command that made it, failures too.
+bleed-sweep: layout
+	python3 benches/bleed_sweep.py
+
+model-sweeps: layout
+	python3 benches/model_sweeps.py
+
+# The datasheet's curves from the records; matplotlib from PyPI in a venv under build/.
+plots:
+	test -x build/plotenv/bin/python || { python3 -m venv build/plotenv && build/plotenv/bin/pip install -q matplotlib; }
+	build/plotenv/bin/python doc/plots.py
 
 clean:
 	rm -rf build

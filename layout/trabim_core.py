@@ -293,16 +293,18 @@ BGAP = 0.6
 CL, CNG = 0.13, 6
 CBLK = CNG * (CL + 0.38) + 0.30           # cascode block width 3.36
 BROW = 13.0                               # row pitch
+BPAT = ("BAB", "ABA")                     # source rows, from the cascodes up
 
 
 def bleed(yc):
-    """Cascode row from yc, source rows from yc + BROW and yc + 2 BROW.
+    """Cascode row from yc, the source rows of BPAT from yc + BROW up.
     Returns strap points {net: [(x, y)]} and the half width of the well."""
     span = 3 * BBLK + 2 * BGAP
     xl = -span / 2
     pts = {"XP": [], "XN": [], "VDD": [], "VBP": [], "VBPC": []}
     tr = {"BP": [], "BN": []}
-    for yb, pattern in ((yc + 2 * BROW, "ABA"), (yc + BROW, "BAB")):
+    for r, pattern in enumerate(BPAT):
+        yb = yc + (r + 1) * BROW
         ytr, yg = source_row("pmos", xl, yb, pattern, BW, BL, BNG, BGAP, "VDD", ("BP", "BN"))
         rect("psd", xl - 0.18, yb - 0.3, -xl + 0.18, yb + BW + 0.3)  # one implant a row (pSD.b)
         tr["BP"] += ytr["BP"]
@@ -503,7 +505,7 @@ def core():
     label("m4", 0.0, 12.2, "VRF")
 
     # bleed well, its ties, VDD, VBP, VBPC
-    ytop = Y_CASC + 2 * BROW + BW + 0.48
+    ytop = Y_CASC + len(BPAT) * BROW + BW + 0.48
     rect("nwell", -bhw - 2.4, Y_CASC - 2.2, bhw + 2.4, ytop + 2.2)
     # strips 0.3 um apart, so that their buried layers merge (NBL.b)
     ntap(-bhw - 0.5, Y_CASC - 1.7, bhw + 0.5, Y_CASC - 0.7)
@@ -517,11 +519,11 @@ def core():
         track("m2", min(x, xo), max(x, xo), y, h=0.5)
         via(xo, y, "m1", "m2")
     label("m1", 0.0, ytop + 1.2, "VDD")
-    (x, y1), (_, y2) = bp["VBP"]
-    for y in (y1, y2):
+    x, ys = bp["VBP"][0][0], [y for _, y in bp["VBP"]]
+    for y in ys:
         via(x, y, "m2", "m3")
-    vtrack("m3", x, min(y1, y2) - 0.2, max(y1, y2) + 0.2, w=0.4)
-    label("m3", x, y1, "VBP")
+    vtrack("m3", x, min(ys) - 0.2, max(ys) + 0.2, w=0.4)
+    label("m3", x, ys[0], "VBP")
     label("m2", *bp["VBPC"][0], "VBPC")
 
     # outputs, LO gates
