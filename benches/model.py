@@ -237,11 +237,11 @@ def main():
         write_params(path, params)
         pts = curve_of(path)
         use = [(x, y) for x, y in tr_curve[1:] if x <= pts[-1][0]]
-        if not use:
-            fail(f"no limit fits the transistors' compression with p = {p}")
-        rms = math.sqrt(sum(((at(pts, x) - pts[0][1]) - (y - ref)) ** 2 for x, y in use) / len(use))
+        # none: the clip and a3 compress the model before the transistors' first level
+        rms = math.sqrt(sum(((at(pts, x) - pts[0][1]) - (y - ref)) ** 2 for x, y in use) / len(use)) \
+            if use else math.inf
         if best is None or rms < best[0]:
-            best = (rms, params["v_lim"], p)
+            best = (rms, params["v_lim"], p, len(use))
     params.update(v_lim=best[1], p=best[2])
     write_params(path, params)
 
@@ -263,7 +263,9 @@ def main():
     print(f"a_buf              = {a_buf:.4f}")
     print(f"v_lim_v            = {best[1]:.4f}")
     print(f"p_lim              = {best[2]}")
-    print(f"fit_rms_db         = {best[0]:.3f}")
+    print(f"fit_points         = {best[3]}")
+    if best[3]:
+        print(f"fit_rms_db         = {best[0]:.3f}")
     print(f"i_dd_ma            = {i_dd * 1e3:.4f}")
     print(f"iip3_tr_dbm        = {iip3_tr:.3f}")
     print(f"im3_slope_tr       = {slope:.3f}")

@@ -57,10 +57,11 @@ The first review of the plan found ten faults; each is covered by a row of ``sig
    * - DR3
      - starvation fitted across by a3
      - medium
-     - a3 fitted within +-25 mV; the clip is the model's (not built)
+     - a3 fitted within +-25 mV; the clip is the model's
      - bench gm, rows dr3_a3, dr3_switch_current, dr3_iip3_dc (S): switch current 0.55 to 0.58 mA a
        side; DC-fit IIP3 -5.55 to -6.29 dBm with degeneration at 11.4 ohm; transistor P1dB from bench
-       compression -16.84 to -18.50 dBm
+       compression -16.84 to -18.50 dBm; bench model (S): a3 from the two-tone, 1.46 times the DC fit at
+       tt, the clip at (1 - b) I_D, model P1dB -18.10 to -19.32 dBm (design notes 37)
    * - DR4
      - switches in triode at the LO peaks
      - high
@@ -72,8 +73,8 @@ The first review of the plan found ten faults; each is covered by a row of ``sig
      - output swing at ss_cold
      - high
      - gain re-centred, X kept low; P1dB at ss_cold measured on transistors
-     - bench compression (S): P1dB -18.50 dBm at ss_cold, IF swing at -20 dBm 0.194 V a side; V_lim of
-       the model not built
+     - bench compression (S): P1dB -18.50 dBm at ss_cold, IF swing at -20 dBm 0.194 V a side; bench
+       model (S): P1dB -19.32 dBm at ss_cold, the limit's fit at its bound at every corner (note 37)
    * - DR6
      - tail error lands 2.5 (now 2.86) times on the switches
      - high
@@ -89,17 +90,21 @@ The first review of the plan found ten faults; each is covered by a row of ``sig
    * - DR8
      - tanh limiter sets the model's IIP3
      - medium
-     - limiter with no cubic term (model, not built)
-     - the model's self-test (not built; signoff/pending: model)
+     - limiter with no cubic term
+     - make model-test under Icarus and Verilator (S): IIP3 +44.6 dBm with a3 = 0 and the clip and limit
+       away, the limit's own products at 6.9 dB/dB (no cubic term); gain within 0.004 dB of (2/pi) c a1
+       rl a_buf; design notes 33 and 34
    * - DR9
      - faults that cannot fail their rows
      - medium
-     - bleed fault through the model (not built); layout fault in the core's configuration, its build
-       redrawing the layout; the quad's phase swap patched into schematic and layout alike, rebuilt by
-       make layout, since the benches simulate the extracted core
+     - bleed fault through the model, patched into schematic and layout alike (one more source block a
+       side); layout fault in the core's configuration, its build redrawing the layout; the quad's phase
+       swap patched into schematic and layout alike, rebuilt by make layout, since the benches simulate
+       the extracted core
      - [[fault]] lo_phase_swap (S, trabim.toml): caught (gain -23.9 dB at tt); [[fault]]
-       layout_gate_phase (S, trabim_core.toml): caught by lvs, DRC still clean; the bleed fault on
-       signoff/pending
+       layout_gate_phase (S, trabim_core.toml): caught by lvs, DRC still clean; [[fault]]
+       bleed_multiplier (S): caught; on a scratch copy with the patch (E) the model's P1dB read -23.9
+       dBm at tt and ss_cold
    * - DR10
      - core row set at tt; noise at the wrong frequency
      - medium
@@ -140,8 +145,9 @@ The second review worked three cases; the table gives each one's state.
    * - 3
      - a limiter fitted to the whole curve counts compression twice
      - medium
-     - V_lim and p fitted with a3 and the clip active (model, not built)
-     - none yet: signoff/pending, model
+     - V_lim and p fitted with a3 and the clip active
+     - bench model (S): the fit of V_lim and p (4, 6, 8) runs to its bound at every corner, where the limit
+       plays no part: the compression is counted once, by a3 and the clip (design notes 37)
 
 4. Review of the revision after the first cut
 =============================================

@@ -6,10 +6,11 @@ the receiver of a low-IF radio on IHP SG13G2, in sg13_lv MOS from a 1.2 V supply
 20 MHz into 1 pF || 10 kohm. PMOS bleed sources inject 65% of the transconductor current into the quad's
 source nodes, so the switches and the rppd loads carry only the rest.
 
-State: the whole circuit in transistors, its core (transconductor, bleed sources and quad) drawn by
-script, DRC and LVS clean, and every row simulated on the extracted core. It meets conversion gain,
-P1dB, power and LO rejection at every corner; the transistor two-tone IIP3 is short of -8 dBm at the
-1.08 V corners (`signoff/pending`). The real-number model and its rows are not built yet.
+State: every part of the specification is built. The whole circuit is in transistors; its core
+(transconductor, bleed sources and quad) is drawn by script, DRC and LVS clean, and every row is simulated on
+the extracted core; the real-number model takes its parameters from block benches at each corner. It meets
+conversion gain, P1dB, power, LO rejection and the model's gain match at every corner; the IIP3 is short of
+-8 dBm at the 1.08 V corners (`signoff/pending`). The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -19,10 +20,10 @@ P1dB, power and LO rejection at every corner; the transistor two-tone IIP3 is sh
               VDD ---- trabim_load: RL rppd to VDD, C_IF cap_cmim across OP/ON ----+
                                    OP |  | ON                                      |
  LOP,LON -> [ trabim_quad: cap_cmim coupling, rhigh to VLOP/VLON, 4 switches ]   |
-                                   XP |  | XN  <- trabim_bleed: cascoded PMOS, 60% of I_T
+                                   XP |  | XN  <- trabim_bleed: cascoded PMOS, 65% of I_T
  RFP,RFN -> [ trabim_gm: cap_cmim coupling, rhigh to VRF, pair GP/GN,              |
              split single-device tails, rppd Rdeg between sources ]                |
-  '------------------- trabim_core = gm + bleed + quad (the unit to be drawn) ------'
+  '------------------- trabim_core = gm + bleed + quad (drawn, extracted) ----------'
  OP,ON -> [ trabim_ifbuf: cap_cmim coupling, rhigh to VDD, NMOS followers, NMOS sinks ] -> IFP,IFN
 ```
 
@@ -57,16 +58,22 @@ worst- and best-case passives). The table gives each row at each corner.
 | supply power, reference included, mW | at most 9 | 5.42 | - | - | - | - | - | - | met |
 | DSB noise figure, an estimate (stretch), dB | at most 12 | 6.25 | 6.97 | 4.99 | 5.38 | 7.02 | 7.18 | 7.41 | met, as an estimate |
 | core transconductance (trabim_core.toml), mS | at least 13.6 | 15.10 | 14.20 | 16.67 | 16.39 | 14.37 | 13.91 | 14.07 | met |
-| IIP3, P1dB, model against transistors | model rows | - | - | - | - | - | - | - | not built (the model) |
+| IIP3 from the model, dBm | at least -8 | -7.69 | -8.71 | -8.89 | -7.95 | -8.55 | -8.45 | -9.08 | short at five corners |
+| input P1dB from the model, dBm | at least -20 | -18.56 | -18.30 | -19.32 | -19.25 | -18.26 | -18.10 | -18.66 | met |
+| model's gain less the transistors', dB | at most 1 | 0.002 | 0.002 | 0.002 | 0.003 | 0.000 | 0.001 | 0.004 | met |
 
-The drawn core itself (signoff/trabim_core.toml): the kit's DRC with no error, LVS matched, area 13,700
+The datasheet, `doc/datasheet.md`, gives these rows with the curves (compression and gain against LO
+amplitude from the model, the bleed sweep) and the known limitations. The drawn core itself
+(signoff/trabim_core.toml): the kit's DRC with no error, LVS matched, area 13,700
 um2 (151 x 91 um), 767 fF of extracted wiring; the project's own count of LU.b and of the wide-metal
 spacing rules, 0 and 0; the layout fault caught by LVS. The two-tone IIP3 on the extracted core at tt
 has its own record, `doc/records/iip3_extracted.md` (`make iip3-extracted`).
 
-P1dB comes from bench compression (one tone stepped by 2 dB from -40 dBm, LO running), the IIP3 from
-bench twotone (2.44 and 2.45 GHz, intercept at -34 dBm, slope between -34 and -28 dBm). The locked iip3
-and p1db rows are the model's and wait for it. The review table with the runs behind each finding is
+The transistors' P1dB comes from bench compression (one tone stepped by 2 dB from -40 dBm, LO running),
+their IIP3 from bench twotone (2.44 and 2.45 GHz, intercept at -34 dBm, slope between -34 and -28 dBm).
+The locked iip3 and p1db rows are the model's (bench model: block benches at the corner, then
+`model/trabim_model.sv` under Verilator); the model's self-test runs under Icarus and Verilator in
+`make test`. The review table with the runs behind each finding is
 `doc/design_review.rst`; the design failures met on the way and each lever's yield are in
 `doc/design-notes.md`.
 
@@ -80,6 +87,7 @@ and p1db rows are the model's and wait for it. The review table with the runs be
 - A Python with KLayout's module (`PYTHON_EXE`, default `/opt/eda/bin/python3`; `.ci/run` installs
   `klayout` from PyPI where it is missing) for the layout script, and Magic and netgen, which signoff
   runs for the extraction and LVS.
+- Icarus Verilog 13 and Verilator 5 (`/usr/local/bin`) for the model.
 - make, python3, patch.
 
 ## Two commands
@@ -90,8 +98,12 @@ and p1db rows are the model's and wait for it. The review table with the runs be
 Both work on a fresh machine of this kind with the tools above; `.ci/run` installs the Debian packages
 that are missing and then calls `make test`. Both draw the core first (`make layout`: the GDS, Magic's
 extraction, and `layout/extracted_core.py`, which merges each device's fingers under its schematic name).
-Other targets: `make gds` (the layout alone), `make layout-png` (the picture above), `make
-iip3-extracted` (bench twotone on the extracted core at tt, recorded in `doc/records/`), `make crossings`.
+Other targets: `make gds` (the layout alone), `make layout-png` (the picture above), `make model-test`
+(the model's self-test under Icarus and Verilator, part of `make test`), and the records too long for CI,
+each written to `doc/records/` with its command: `make iip3-extracted` (bench twotone on the extracted
+core at tt), `make model-sweeps` (the model's compression and gain against LO amplitude at every corner),
+`make bleed-sweep` (bleed 0 to 70 % at 1.08 V); `make plots` draws the datasheet's curves from them, and
+`make crossings` runs the crossed corners.
 
 ## Repository
 
@@ -100,13 +112,16 @@ iip3-extracted` (bench twotone on the extracted core at tt, recorded in `doc/rec
 - `benches/` plain ngspice decks: conversion, compression, twotone, lo_feedthrough, power, noise, and the
   review's oppoint, gm, gainloss, ifbuf and startup (the bias loop); `lo_source.spice` (the
   specification's LO) and `trabim_open.spice` (the top with VLOP/VLON brought out, for block benches);
-  `layout_rules.py` (LU.b and the wide-metal spacing counted on the GDS) and `record_iip3.py`.
+  `layout_rules.py` (LU.b and the wide-metal spacing counted on the GDS), `model.py` (the model's command
+  bench), and the record scripts `record_iip3.py`, `model_sweeps.py` and `bleed_sweep.py`.
+- `model/` the real-number SystemVerilog model, its self-checking bench and `run_model.sh`.
 - `layout/` the core's layout script, the rewrite of its extraction (`extracted_core.py`) and the PNG
   renderer.
 - `signoff/` the configurations (`trabim.toml` the mixer's rows, kind models; `trabim_core.toml` the
   drawn core's DRC, LVS, own row and layout rules, kind analog), the locked limits and the list of open
   items.
 - `tests/faults/` planted faults (patches that signoff applies to a copy); `tests/cases/crossings.toml`,
-  the crossed corners run once outside CI, and `make_rule_cases.py`, the layouts that test the rules
-  script.
-- `doc/` review table, design notes, the layout's picture and `records/` (make targets' results).
+  the crossed corners run once outside CI, `make_rule_cases.py`, the layouts that test the rules
+  script, and `model_params_tt.txt`, the model self-test's parameters.
+- `doc/` datasheet, review table, design notes, the layout's picture and the curves (drawn by
+  `plots.py`), and `records/` (the make targets' results).

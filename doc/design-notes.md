@@ -240,3 +240,15 @@ the hand-written test parameters `tests/cases/model_params_tt.txt` (not measured
     model). Fix: the DFT's bins unrolled into scalars, the step's work in one loop, the step count a
     real, no function called in the model's path, the self-test's sweeps in 2 dB steps while the gain is
     flat, and the check with a3 = 0 at one level: 10 s (Verilator 1.8 s).
+36. **c measured with OP and ON held read 17 % high.** The model bench first took c from the core's
+    20 MHz output current with OP and ON held by ideal sources at their DC level: 0.852 at tt, and the
+    model's gain came out 13.76 dB against the transistors' 12.39. The running mixer's loads and LO
+    feedthrough at OP and ON take that share of the IF current. Fix: c from the core's IF current in the
+    running mixer, its loads in place (0.728 at tt, the X pole and the pair's share inside it): the
+    model's gain then reads 12.391 dB against 12.393 (bench model, tt).
+37. **With the two-tone a3 and the clip, the limit has nothing left to do.** The two-tone a3 at tt is
+    -0.200 A/V^3, 1.46 times the DC fit's -0.136: with it and the clip at (1 - b) I_D the model
+    compresses before the transistors, so the limit's fit runs to its upper bound (V_lim 2 V, where it
+    plays no part) and the model's P1dB (-18.56 dBm at tt) is 1.4 dB under the transistors' (-17.12). The
+    model's P1dB is the pessimistic one; the clip is the plan's, and no fit of the limit can give it
+    back.
