@@ -252,3 +252,10 @@ the hand-written test parameters `tests/cases/model_params_tt.txt` (not measured
     plays no part) and the model's P1dB (-18.56 dBm at tt) is 1.4 dB under the transistors' (-17.12). The
     model's P1dB is the pessimistic one; the clip is the plan's, and no fit of the limit can give it
     back.
+38. **The bleed sweep shows why the bleed is there** (make bleed-sweep, ss_hot, 1.08 V, schematic core).
+    Under 60 % the on switch sits under its Vdsat at the LO peak (-284 mV with no bleed, -49 mV at 50 %):
+    the loads' drop leaves the quad no room, and the gain falls from 12.4 dB at 60 % to 10.9 at 50 % and
+    -26.6 dB with no bleed. The IIP3 read at low bleed (-8.7 dBm) is that of a crushed mixer, not a
+    better one. From 60 to 70 % the gain gains 0.2 dB and the IIP3 3.1 dB (-11.3 to -8.2 dBm): the
+    switches come out of triode; at 65 % (the design, b_eff 0.644 at ss_hot) the margin is +91 mV on the
+    extracted core. The higher bleed lowers the starvation clip (DR3), which the sweep does not show.
