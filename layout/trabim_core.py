@@ -4,8 +4,11 @@
 # Places the kit's PCells (SG13_dev) at fixed coordinates and wires them with
 # explicit shapes. Units um, origin on the axis of symmetry (x = 0), VSS at the
 # bottom, VDD at the top. Run: $PYTHON_EXE layout/trabim_core.py [OUT.gds]
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 os.environ.setdefault("KLAYOUT_PATH", KLAYOUT)
@@ -13,6 +16,10 @@ import klayout.db as pya  # noqa: E402
 
 sys.modules.setdefault("pya", pya)
 sys.path += [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python/pycell4klayout-api/source/python")]
+# The kit's PCell library writes its modules under fixed names in the temp
+# folder and deletes them: two layouts built at once must not share it.
+tempfile.tempdir = tempfile.mkdtemp(prefix="trabim_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/trabim_core.gds"

@@ -259,3 +259,8 @@ the hand-written test parameters `tests/cases/model_params_tt.txt` (not measured
     better one. From 60 to 70 % the gain gains 0.2 dB and the IIP3 3.1 dB (-11.3 to -8.2 dBm): the
     switches come out of triode; at 65 % (the design, b_eff 0.644 at ss_hot) the margin is +91 mV on the
     extracted core. The higher bleed lowers the starvation clip (DR3), which the sweep does not show.
+39. **Two layouts built at once broke each other.** In the sign-off, the faults lo_phase_swap and
+    bleed_multiplier each rebuild the layout (make layout) at the same time, and one build stopped in
+    the kit's PCell library: it writes its preprocessed modules under fixed names in the temp folder
+    (via_stack_code_pre.py) and deletes them, so the other run's file was gone. Fix: the layout script
+    gives the library a temp folder of its own; three builds at once then write the same GDS.
