@@ -124,7 +124,8 @@ transistors' two-tone run, the DC fit printed beside it; c from the core's IF cu
 mixer; V_lim and p fitted to the transistors' compression with a3 and the clip active. At every corner the
 fit leaves V_lim at its bound: a3 and the clip alone compress the model before the transistors, so the
 model's P1dB is 0.1 to 1.8 dB under the transistors' (design notes, note 37). The model's conversion runs
-about 400 times faster than the transistors' (bench model, run_time_ratio 0.0024 at tt).
+400 to 600 times faster than the transistors' (bench model at tt, run_time_ratio 0.0024 and 0.0017 in
+two runs; the ratio moves with the machine's load).
 
 ## 8. Known limitations
 
