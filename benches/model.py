@@ -9,9 +9,9 @@
 # p1db_dbm and cg_error_db against the transistors' own conversion gain.
 #   gm           a1, the switch current (1 - b) I_D, k_in; a3 of the DC fit
 #   twotone      the transistors' IIP3 and slope: a3 of the model
-#   gainloss     the transimpedance zt at 20 and 100 MHz; then c at each LO
+#   gainloss     the transimpedance zt at 20 and 100 MHz and a_buf (IF load
+#                over OP/ON at 20 MHz); then, in a second run, c at each LO
 #                amplitude from the core's IF current in the running mixer
-#   gainloss     also a_buf, the IF load over OP/ON at 20 MHz
 #   compression  the transistors' gain against level: v_lim and p
 #   conversion   the transistors' gain, the reference of cg_error_db, and
 #                i_dd, the mean supply current with the LO running
@@ -110,10 +110,12 @@ def model(mode, params, out=None):
     return found
 
 
-def write_params(path, p):
+def write_params(path, p, copied=()):
     with open(path, "w") as f:
         f.write("# Trabim model parameters, written by benches/model.py at corner "
                 f"{os.environ.get('SIGNOFF_CORNER', '?')}\n")
+        if copied:
+            f.write(f"# not measured (MODEL_LO): {' '.join(copied)} are copies of c_04\n")
         for key, val in p.items():
             f.write(f"{key:8s} {val:.6g}\n")
 
@@ -169,7 +171,7 @@ def main():
     # c: the core's 20 MHz output current in the running mixer, a small RF through the real X nodes,
     # over (2/pi) a1 times the gates' 2.44 GHz voltage, at each LO amplitude. (With OP and ON held by
     # ideal sources the current reads 17 % higher at tt: design notes.)
-    held = spice("gainloss", [
+    core = spice("gainloss", [
         ("bifc  ifc", "bicc  icc   0  v={(i(vmp)-i(vmn))*cos(2*pi*20meg*(time-5n))}\n"
                       "bics  ics   0  v={(i(vmp)-i(vmn))*sin(2*pi*20meg*(time-5n))}\nbifc  ifc"),
         ("save v(ifc) v(ifs) v(rfc) v(rfs) v(glc) v(gls)", "save v(icc) v(ics) v(rfc) v(rfs)"),
@@ -179,14 +181,16 @@ def main():
         ("  meas tran glci integ v(glc) from=5n to=55n\n  meas tran glsi integ v(gls) from=5n to=55n\n", ""),
         ("  let cg = sqrt(ific^2+ifis^2)/sqrt(rfic^2+rfis^2)\n  let vgate_pk = 2/50e-9*sqrt(glci^2+glsi^2)\n"
          "  let c_sw = cg/(2/pi*$grf*1e-3*$zt)\n  let cg_db = 20*log10(cg)\n",
-         f"  let c_held = pi/2*sqrt(icci^2+icsi^2)/sqrt(rfic^2+rfis^2)/{a1:.6e}\n"),
+         f"  let c_core = pi/2*sqrt(icci^2+icsi^2)/sqrt(rfic^2+rfis^2)/{a1:.6e}\n"),
         ("  print vgate_pk cg_db c_sw\n  if $a = 0.4\n    set cnom = $&c_sw\n    set cgnom = $&cg_db\n  end\n",
-         "  print c_held\n"),
+         "  print c_core\n"),
         ("let c_db = 20*log10($cnom)\nlet gap_db = $ref - $cgnom\nprint c_db gap_db\n", "")], tag="_core")
-    c_held = held.get("c_held", [])
-    if len(c_held) != len(LO_LIST):
-        fail("the core-current run printed no c_held for each LO amplitude")
-    c_of = {float(a): c for a, c in zip(LO_LIST, c_held)}
+    c_core = core.get("c_core", [])
+    if len(c_core) != len(LO_LIST):
+        fail("the core-current run printed no c_core for each LO amplitude")
+    c_of = {float(a): c for a, c in zip(LO_LIST, c_core)}
+    if 0.4 not in c_of:
+        fail("MODEL_LO must hold 0.4, the specification's LO")
 
     a_buf = one(gl, "a_buf", "gainloss")
 
@@ -213,7 +217,9 @@ def main():
     fp = math.sqrt((r2 * 1e16 - 4e14) / (1 - r2)) if r2 < 0.999 else 1e12
     rl = zt20 / a_buf * math.sqrt(1 + (20e6 / fp) ** 2)
     cl = 1 / (2 * math.pi * rl * fp)
-    table = {f"c_{int(round(a * 10)):02d}": c_of.get(a, c_of.get(0.4)) for a in (0.2, 0.3, 0.4, 0.5, 0.6)}
+    # an amplitude not run takes c at 0.4, and the parameter file says so
+    table = {f"c_{int(round(a * 10)):02d}": c_of.get(a, c_of[0.4]) for a in (0.2, 0.3, 0.4, 0.5, 0.6)}
+    copied = [f"c_{int(round(a * 10)):02d}" for a in (0.2, 0.3, 0.4, 0.5, 0.6) if a not in c_of]
     params = {"k_in": k_in, "a1": a1, "a3": a3, "i_sw": i_sw, **table, "a_lo": 0.4,
               "rl": rl, "cl": cl, "v_lim": 0.5, "p": 6, "a_buf": a_buf, "i_dd": i_dd, "vdd": VDD}
     path = os.path.join(DIR, "model_params.txt")
@@ -226,7 +232,7 @@ def main():
         for _ in range(10):
             mid = math.sqrt(lo_v * hi_v)
             params.update(v_lim=mid, p=p)
-            write_params(path, params)
+            write_params(path, params, copied)
             pts = curve_of(path)
             use = [(x, y) for x, y in tr_curve[1:] if x <= pts[-1][0]]
             # a sweep that stops under the transistors' levels compresses too early
@@ -234,7 +240,7 @@ def main():
             # more compression in the model than on transistors: raise v_lim
             lo_v, hi_v = (mid, hi_v) if err < 0 else (lo_v, mid)
         params.update(v_lim=math.sqrt(lo_v * hi_v), p=p)
-        write_params(path, params)
+        write_params(path, params, copied)
         pts = curve_of(path)
         use = [(x, y) for x, y in tr_curve[1:] if x <= pts[-1][0]]
         # none: the clip and a3 compress the model before the transistors' first level
@@ -243,7 +249,7 @@ def main():
         if best is None or rms < best[0]:
             best = (rms, params["v_lim"], p, len(use))
     params.update(v_lim=best[1], p=best[2])
-    write_params(path, params)
+    write_params(path, params, copied)
 
     # ---- the model's figures ------------------------------------------------
     two = model("twotone", path)

@@ -39,7 +39,7 @@ IFP IFN), which ties the quad's gate-bias ends VLOP/VLON to VLO.
 
 ## Results
 
-All figures are from the sign-off run `make test` at the close of the layout work: `signoff run` on
+All figures are from the sign-off run `make test` at the close of the model work (the core drawn, the model built): `signoff run` on
 `signoff/trabim_core.toml` and `signoff/trabim.toml`, the latter's build/signoff/trabim/spec/values.csv.
 Every figure is **extracted** in the sense the specification asks for: the drawn core (transconductor,
 bleed sources, quad, with their coupling caps and bias resistors) is simulated from its layout (Magic,

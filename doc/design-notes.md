@@ -157,7 +157,7 @@ list holds the three attempts on the IIP3 that stays short.
 
 The core (transconductor, bleed sources and quad with their coupling capacitors and bias resistors) as
 drawn by `layout/trabim_core.py` and extracted by `make layout`. Figures are from `signoff sim` on the
-extracted core unless named otherwise; "S" is the corners issue's sign-off run on the schematic with the
+extracted core unless named otherwise; "S0" is the corners issue's sign-off run on the schematic with the
 wiring estimates (design review, section 1).
 
 28. **DRC and LVS slips of the first drawing**, each caught by `signoff run signoff/trabim_core.toml
@@ -182,7 +182,7 @@ wiring estimates (design review, section 1).
     writes pre_layout=0, with which the kit's model takes 9 nm off the overlap length and expects an
     extractor to add the gate-to-contact coupling. Magic's capacitance is the wiring outside the devices:
     0.86 fF from GLP to each of XP and XN. With pre_layout=0 the LO reached the gates 8 % stronger (0.204
-    against 0.189 V peak at tt), and at ss_hot the IIP3 fell from -8.32 (S) to -9.37 dBm, P1dB by 0.75
+    against 0.189 V peak at tt), and at ss_hot the IIP3 fell from -8.32 (S0) to -9.37 dBm, P1dB by 0.75
     dB. A smaller LO coupling cap only gave part back (8 um: -8.53, 8.5 um: -8.90 dBm at ss_hot). Fix: the
     extracted devices keep pre_layout=1, the kit's in-device estimate, and Magic adds the wiring: -8.27
     dBm at ss_hot with the 9 um cap.
@@ -198,12 +198,12 @@ wiring estimates (design review, section 1).
     and -0.42 dB. Fix: Rdeg 11.4 ohm (17.5 um), 10.31 dB at ff_hot_bcs and -8.69 dBm at ss_hot; the
     IIP3 row stays open with that figure (note 26 and the review's case 1).
 32. **What moved from the schematic, and why.** Each figure of the sign-off run that moved by more than
-    0.3 dB (or 10 %) between S (schematic with the wiring estimates, degeneration 20 ohm) and the
+    0.3 dB (or 10 %) between S0 (schematic with the wiring estimates, degeneration 20 ohm) and the
     extracted core as signed off (make test, degeneration 11.4 ohm), with the step that moved it: "layout"
-    is S against the extracted core at 20 ohm (a sign-off run of the same benches), "Rdeg" the rest. The
+    is S0 against the extracted core at 20 ohm (a sign-off run of the same benches), "Rdeg" the rest. The
     table gives the range over the seven corners, and the corner named where one corner alone crosses.
 
-    | figure | S | extracted | layout | Rdeg | cause |
+    | figure | S0 | extracted | layout | Rdeg | cause |
     |---|---|---|---|---|---|
     | conversion gain, dB | 10.23 to 13.78 | 10.31 to 14.13 | -0.40 to -0.46 | +0.54 to +0.71 | layout: C_X (note 31); Rdeg: gm |
     | P1dB on transistors, dBm | -16.44 to -17.94 | -16.84 to -18.50 | +0.12 to +0.22 | -0.49 to -0.68 | the gain ahead of the output swing |
@@ -264,3 +264,9 @@ the hand-written test parameters `tests/cases/model_params_tt.txt` (not measured
     the kit's PCell library: it writes its preprocessed modules under fixed names in the temp folder
     (via_stack_code_pre.py) and deletes them, so the other run's file was gone. Fix: the layout script
     gives the library a temp folder of its own; three builds at once then write the same GDS.
+40. **Slips of the model bench's first runs**, each caught by its loud failure: the deck edit that took
+    the benches' own `.param vdd=...` away also took vsteer and vhold with it (ngspice: undefined
+    parameter); a measure of the supply current appended at the first `.end` landed in `.ends trabim`,
+    inside the subcircuit (unknown controlling source); the IF buffer's bench includes its cells one by
+    one, not the top. Fix: only the vdd token is dropped, the measure follows the bench's last measure,
+    and every cell include gives way to the corner's netlist.
