@@ -41,7 +41,8 @@ def main():
              "- Netlists: trabim_core extracted from its layout (build/layout/trabim_core.extracted.spice, "
              "Magic, capacitance only, fingers merged); trabim_bias, trabim_load and trabim_ifbuf schematic.",
              "- Bench: twotone, tones 2.44 and 2.45 GHz at -34 and -28 dBm each, LO 2.42 GHz, products at "
-             "10 and 40 MHz; intercept per tone in available power, read at -34 dBm.",
+             "10 and 40 MHz, three tone phases a level and a run with the tones off, so that the IF buffer's "
+             "settling cancels; intercept per tone in available power, read at -34 dBm.",
              ""]
     try:
         if run.returncode != 0 or not extracted:
