@@ -6,12 +6,12 @@ Trabim design review
 =================
 
 This table is the project's record of the reviews of the plan: the first review (DR1 to DR10), the
-second review's three cases, and the review of the revision after the first cut (RV1 to RV6). Each
-finding has its failing case, its severity, the fix or the reason for none, and the run that covers it.
-Figures name one of four runs:
+second review's three cases, the review of the revision after the first cut (RV1 to RV6), and one
+finding of the project's own after the build (B1). Each finding has its failing case, its severity, the
+fix or the reason for none, and the run that covers it. Figures name one of four runs:
 
 - **S**: the sign-off run ``make test`` (``signoff run`` on ``signoff/trabim_core.toml`` and
-  ``signoff/trabim.toml``) at the close of the layout work, with the core (transconductor, bleed
+  ``signoff/trabim.toml``) after the two-tone bench's correction (design notes, note 41), with the core (transconductor, bleed
   sources, quad) extracted from its layout and the bias, loads and buffer as schematic; seven corners:
   tt, ss_hot, ss_cold, ff_cold and the project's ss_hot_rlow, ff_hot_wcs, ff_hot_bcs; figures from
   ``build/signoff/trabim/spec/values.csv``.
@@ -60,8 +60,8 @@ The first review of the plan found ten faults; each is covered by a row of ``sig
      - a3 fitted within +-25 mV; the clip is the model's
      - bench gm, rows dr3_a3, dr3_switch_current, dr3_iip3_dc (S): switch current 0.55 to 0.58 mA a
        side; DC-fit IIP3 -5.55 to -6.29 dBm with degeneration at 11.4 ohm; transistor P1dB from bench
-       compression -16.84 to -18.50 dBm; bench model (S): a3 from the two-tone, 1.46 times the DC fit at
-       tt, the clip at (1 - b) I_D, model P1dB -18.10 to -19.32 dBm (design notes 37)
+       compression -16.84 to -18.50 dBm; bench model (S): a3 from the two-tone, 1.54 times the DC fit at
+       tt, the clip at (1 - b) I_D, model P1dB -17.86 to -19.35 dBm (design notes 37)
    * - DR4
      - switches in triode at the LO peaks
      - high
@@ -74,7 +74,7 @@ The first review of the plan found ten faults; each is covered by a row of ``sig
      - high
      - gain re-centred, X kept low; P1dB at ss_cold measured on transistors
      - bench compression (S): P1dB -18.50 dBm at ss_cold, IF swing at -20 dBm 0.194 V a side; bench
-       model (S): P1dB -19.32 dBm at ss_cold, the limit's fit at its bound at every corner (note 37)
+       model (S): P1dB -19.35 dBm at ss_cold, the limit's fit at its bound at every corner (note 37)
    * - DR6
      - tail error lands 2.5 (now 2.86) times on the switches
      - high
@@ -131,10 +131,10 @@ The second review worked three cases; the table gives each one's state.
      - the DC bench for a3 cannot see X-node distortion
      - high
      - a3 from a transistor two-tone run with the LO running (bench twotone, rebuilt under RV6)
-     - row iip3_transistors (S, extracted): -7.67 tt, -8.69 ss_hot, -8.87 ss_cold, -7.92 ff_cold,
-       -8.53 ss_hot_rlow, -8.43 ff_hot_wcs, -9.05 ff_hot_bcs dBm against -5.5 to -6.3 from the DC fit;
-       short at five corners after three attempts (design notes 26) and the degeneration that the
-       drawn X node's gain loss took (note 31), on signoff/pending; the extracted record at tt in
+     - row iip3_transistors (S, extracted): -7.89 tt, -8.65 ss_hot, -9.04 ss_cold, -8.27 ff_cold,
+       -7.86 ss_hot_rlow, -8.36 ff_hot_wcs, -7.62 ff_hot_bcs dBm against -5.5 to -6.3 from the DC fit;
+       short at four corners, the cold ones and the hot ones with high-resistance loads, on
+       signoff/pending (design notes 26, 31 and 41); the extracted record at tt in
        doc/records/iip3_extracted.md
    * - 2
      - the least gain is at 85 C with low resistors
@@ -170,7 +170,7 @@ The revision's review found six faults in the plan's levers; each has a run in S
      - bench oppoint rows rv1_stack_* and compression row rv1_if_swing_m20 (S). At ss_hot: tail 0.210,
        pair at the lowest X 0.178, X ripple 0.027, switch at the highest X 0.277, load 0.388 V, sum 1.08 V;
        the IF swing at -20 dBm, 0.155 V a side, must come out of the switch's 0.277 V, whose Vdsat is
-       about 0.19 V: the stack is 0.07 V short there, which is the IIP3 miss of case 1
+       about 0.19 V: the stack is 0.07 V short there, one of the IIP3 misses of case 1
    * - RV2
      - the resistor-corner comparison was misread
      - medium
@@ -200,5 +200,29 @@ The revision's review found six faults in the plan's levers; each has a run in S
      - the two-tone product at 60 MHz was not clean
      - low
      - tones 2.44 and 2.45 GHz, products at 10 and 40 MHz over 100 ns, two levels 6 dB apart
-     - bench twotone, row im3_slope (S, extracted): 2.87 to 2.98 dB/dB at five corners; 2.66 at
-       ss_hot_rlow and 2.44 at ff_hot_bcs, short, on signoff/pending
+     - bench twotone, row im3_slope (S, extracted): 2.97 to 3.00 dB/dB at every corner (with the
+       correction of section 5)
+
+5. Findings after the build
+===========================
+
+With every part built, one more fault turned up in a bench; the table gives it in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, figures
+   * - B1
+     - the two-tone bench read the IF buffer's settling (6 pF, 80 kohm) as third-order product: at
+       ff_hot_bcs the 10 MHz product 9.6 dB above the 40 MHz one, slope 2.44
+     - medium
+     - three tone phases a level, (0, 0), (120, -120), (240, -240) degrees, which cancel any term linear
+       in a tone, and a run with the tones off (design notes 41)
+     - bench twotone (S, extracted): the 10 and 40 MHz products within 0.05 dB, slope 2.97 to 3.00;
+       1.2 us runs at ff_hot_bcs and tt (E): within 0.05 dB of the bench; IIP3 at ff_hot_bcs -7.62
+       against -9.05 dBm, at tt -7.89 against -7.67

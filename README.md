@@ -10,7 +10,8 @@ State: every part of the specification is built. The whole circuit is in transis
 (transconductor, bleed sources and quad) is drawn by script, DRC and LVS clean, and every row is simulated on
 the extracted core; the real-number model takes its parameters from block benches at each corner. It meets
 conversion gain, P1dB, power, LO rejection and the model's gain match at every corner; the IIP3 is short of
--8 dBm at the 1.08 V corners (`signoff/pending`). The datasheet is `doc/datasheet.md`.
+-8 dBm at four corners, the two cold ones and the hot 1.08 V ones with high-resistance loads
+(`signoff/pending`). The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -39,7 +40,7 @@ IFP IFN), which ties the quad's gate-bias ends VLOP/VLON to VLO.
 
 ## Results
 
-All figures are from the sign-off run `make test` at the close of the model work (the core drawn, the model built): `signoff run` on
+All figures are from the sign-off run `make test` after the two-tone bench's correction (design notes, note 41): `signoff run` on
 `signoff/trabim_core.toml` and `signoff/trabim.toml`, the latter's build/signoff/trabim/spec/values.csv.
 Every figure is **extracted** in the sense the specification asks for: the drawn core (transconductor,
 bleed sources, quad, with their coupling caps and bias resistors) is simulated from its layout (Magic,
@@ -52,15 +53,15 @@ worst- and best-case passives). The table gives each row at each corner.
 |---|---|---|---|---|---|---|---|---|---|
 | conversion gain, dB | 10 to 17 | 12.39 | 11.95 | 14.13 | 12.72 | 10.84 | 11.67 | 10.31 | met |
 | input P1dB on transistors, dBm | at least -20 | -17.12 | -18.18 | -18.50 | -17.50 | -17.13 | -17.86 | -16.84 | met |
-| two-tone IIP3 on transistors, dBm | at least -8 | -7.67 | -8.69 | -8.87 | -7.92 | -8.53 | -8.43 | -9.05 | short at five corners |
-| IM3 slope, dB/dB | 2.7 to 3.3 | 2.87 | 2.98 | 2.93 | 2.92 | 2.66 | 2.96 | 2.44 | short at two corners |
+| two-tone IIP3 on transistors, dBm | at least -8 | -7.89 | -8.65 | -9.04 | -8.27 | -7.86 | -8.36 | -7.62 | short at four corners |
+| IM3 slope, dB/dB | 2.7 to 3.3 | 2.97 | 3.00 | 3.00 | 2.97 | 2.97 | 3.00 | 2.97 | met |
 | LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | 60.45 | - | - | - | - | - | - | met |
 | supply power, reference included, mW | at most 9 | 5.42 | - | - | - | - | - | - | met |
 | DSB noise figure, an estimate (stretch), dB | at most 12 | 6.25 | 6.97 | 4.99 | 5.38 | 7.02 | 7.18 | 7.41 | met, as an estimate |
 | core transconductance (trabim_core.toml), mS | at least 13.6 | 15.10 | 14.20 | 16.67 | 16.39 | 14.37 | 13.91 | 14.07 | met |
-| IIP3 from the model, dBm | at least -8 | -7.69 | -8.71 | -8.89 | -7.95 | -8.55 | -8.45 | -9.08 | short at five corners |
-| input P1dB from the model, dBm | at least -20 | -18.56 | -18.30 | -19.32 | -19.25 | -18.26 | -18.10 | -18.66 | met |
-| model's gain less the transistors', dB | at most 1 | 0.002 | 0.002 | 0.002 | 0.003 | 0.000 | 0.001 | 0.004 | met |
+| IIP3 from the model, dBm | at least -8 | -7.91 | -8.67 | -9.06 | -8.30 | -7.87 | -8.37 | -7.64 | short at four corners |
+| input P1dB from the model, dBm | at least -20 | -18.58 | -18.26 | -19.35 | -19.28 | -18.11 | -18.05 | -17.86 | met |
+| model's gain less the transistors', dB | at most 1 | 0.002 | 0.002 | 0.002 | 0.004 | 0.001 | 0.001 | 0.002 | met |
 
 The datasheet, `doc/datasheet.md`, gives these rows with the curves (compression and gain against LO
 amplitude from the model, the bleed sweep) and the known limitations. The drawn core itself
@@ -70,7 +71,8 @@ spacing rules, 0 and 0; the layout fault caught by LVS. The two-tone IIP3 on the
 has its own record, `doc/records/iip3_extracted.md` (`make iip3-extracted`).
 
 The transistors' P1dB comes from bench compression (one tone stepped by 2 dB from -40 dBm, LO running),
-their IIP3 from bench twotone (2.44 and 2.45 GHz, intercept at -34 dBm, slope between -34 and -28 dBm).
+their IIP3 from bench twotone (2.44 and 2.45 GHz, intercept at -34 dBm, slope between -34 and -28 dBm,
+three tone phases a level and a run with the tones off, so that the IF buffer's settling cancels).
 The locked iip3 and p1db rows are the model's (bench model: block benches at the corner, then
 `model/trabim_model.sv` under Verilator); the model's self-test runs under Icarus and Verilator in
 `make test`. The review table with the runs behind each finding is

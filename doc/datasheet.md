@@ -65,9 +65,9 @@ takes from the real-number model, whose parameters the bench `model` measures at
 | row | limit | source | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs | state |
 |---|---|---|---|---|---|---|---|---|---|---|
 | conversion gain, dB | 10 to 17 | extracted | 12.39 | 11.95 | 14.13 | 12.72 | 10.84 | 11.67 | 10.31 | met |
-| IIP3, dBm | at least -8 | model | -7.69 | -8.71 | -8.89 | -7.95 | -8.55 | -8.45 | -9.08 | short at five corners |
-| input P1dB, dBm | at least -20 | model | -18.56 | -18.30 | -19.32 | -19.25 | -18.26 | -18.10 | -18.66 | met |
-| model's gain less the transistors', dB | at most 1 | model | 0.002 | 0.002 | 0.002 | 0.003 | 0.000 | 0.001 | 0.004 | met |
+| IIP3, dBm | at least -8 | model | -7.91 | -8.67 | -9.06 | -8.30 | -7.87 | -8.37 | -7.64 | short at four corners |
+| input P1dB, dBm | at least -20 | model | -18.58 | -18.26 | -19.35 | -19.28 | -18.11 | -18.05 | -17.86 | met |
+| model's gain less the transistors', dB | at most 1 | model | 0.002 | 0.002 | 0.002 | 0.004 | 0.001 | 0.001 | 0.002 | met |
 | LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | extracted | 60.45 | - | - | - | - | - | - | met |
 | supply power, reference included, mW | at most 9 | extracted | 5.42 | - | - | - | - | - | - | met |
 | DSB noise figure, an estimate, dB | at most 12 (stretch) | extracted | 6.25 | 6.97 | 4.99 | 5.38 | 7.02 | 7.18 | 7.41 | met, as an estimate |
@@ -77,13 +77,16 @@ carries:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| two-tone IIP3 on transistors, dBm | -7.67 | -8.69 | -8.87 | -7.92 | -8.53 | -8.43 | -9.05 |
-| IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.87 | 2.98 | 2.93 | 2.92 | 2.66 | 2.96 | 2.44 |
+| two-tone IIP3 on transistors, dBm | -7.89 | -8.65 | -9.04 | -8.27 | -7.86 | -8.36 | -7.62 |
+| IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.97 | 3.00 | 3.00 | 2.97 | 2.97 | 3.00 | 2.97 |
 | input P1dB on transistors, dBm | -17.12 | -18.18 | -18.50 | -17.50 | -17.13 | -17.86 | -16.84 |
 | core transconductance, mS (at least 13.6) | 15.10 | 14.20 | 16.67 | 16.39 | 14.37 | 13.91 | 14.07 |
 
 The two-tone IIP3 on the extracted core at tt also has its own record, `doc/records/iip3_extracted.md`
-(`make iip3-extracted`): -7.67 dBm, slope 2.87 dB/dB.
+(`make iip3-extracted`): -7.89 dBm, slope 2.97 dB/dB. The bench runs each tone level three times with
+the tones' phases turned by 120 degrees, and once with the tones off, so that the IF buffer's slow
+settling cancels out of the products (design notes, note 41); a single run from a 5 ns start read -7.67
+dBm at tt and -9.05 at ff_hot_bcs.
 
 ## 5. Noise figure
 
@@ -129,11 +132,10 @@ two runs; the ratio moves with the machine's load).
 
 ## 8. Known limitations
 
-- The IIP3 is short of -8 dBm at the five 1.08 V corners (-8.45 to -9.08 dBm from the model, -8.43 to
-  -9.05 dBm on transistors), after three recorded attempts and the degeneration that the drawn X node's
-  gain loss took (design notes 26 and 31). It stands on `signoff/pending` with these figures.
-- The IM3 slope is under 2.7 dB/dB at ff_hot_bcs (2.44) and ss_hot_rlow (2.66): the intercept read at
-  -34 dBm is not a clean third-order figure there; not yet understood.
+- The IIP3 is short of -8 dBm at four corners: ss_cold (-9.06 dBm from the model, -9.04 on transistors),
+  ss_hot (-8.67, -8.65), ff_hot_wcs (-8.37, -8.36) and ff_cold (-8.30, -8.27); the cold corners have the
+  largest a3 and gain, the hot ones high-resistance loads at 1.08 V. A trade common to all corners meets
+  the 10 dB gain floor at ff_hot_bcs first (design notes 26, 31 and 41). It stands on `signoff/pending`.
 - The quad-source node carries 385 to 412 fF after extraction (plan: 150 fF), its pole 6.5 to 7.6 GHz.
 - At the fast, hot, 1.08 V corners the bias reference's cascode MN2 is 57 mV into triode; the tail
   current holds (bench startup).

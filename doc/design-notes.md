@@ -78,7 +78,8 @@ Section 2's exploration runs were `signoff sim` on a scratch copy of the cells w
 
 Each lever of the plan's revision, with what it bought on the two-tone IIP3 (bench twotone, tones at -34
 and -28 dBm, intercept from -34 dBm) at ss_hot and ss_cold, in the order pulled. The last section of the
-list holds the three attempts on the IIP3 that stays short.
+list holds the three attempts on the IIP3 that stays short. The IIP3 figures of sections 2 and 3 were read
+by the first two-tone bench, one run a level from a 5 ns start; note 41 corrects that reading.
 
 17. **The first two-tone bench read a contaminated product** (review RV6). With tones at 2.44 and 2.46 GHz
     the 60 MHz product is also the 20 MHz tone's third harmonic converted by the LO's third harmonic.
@@ -247,17 +248,18 @@ the hand-written test parameters `tests/cases/model_params_tt.txt` (not measured
     running mixer, its loads in place (0.728 at tt, the X pole and the pair's share inside it): the
     model's gain then reads 12.391 dB against 12.393 (bench model, tt).
 37. **With the two-tone a3 and the clip, the limit has nothing left to do.** The two-tone a3 at tt is
-    -0.200 A/V^3, 1.46 times the DC fit's -0.136: with it and the clip at (1 - b) I_D the model
-    compresses before the transistors, so the limit's fit runs to its upper bound (V_lim 2 V, where it
-    plays no part) and the model's P1dB (-18.56 dBm at tt) is 1.4 dB under the transistors' (-17.12). The
+    -0.210 A/V^3, 1.54 times the DC fit's -0.136 (corrected bench, note 41): with it and the clip at
+    (1 - b) I_D the model compresses before the transistors, so the limit's fit runs to its upper bound
+    (V_lim 2 V, where it plays no part) and the model's P1dB (-18.58 dBm at tt) is 1.46 dB under the
+    transistors' (-17.12). The
     model's P1dB is the pessimistic one; the clip is the plan's, and no fit of the limit can give it
     back.
 38. **The bleed sweep shows why the bleed is there** (make bleed-sweep, ss_hot, 1.08 V, schematic core).
     Under 60 % the on switch sits under its Vdsat at the LO peak (-284 mV with no bleed, -49 mV at 50 %):
     the loads' drop leaves the quad no room, and the gain falls from 12.4 dB at 60 % to 10.9 at 50 % and
-    -26.6 dB with no bleed. The IIP3 read at low bleed (-8.7 dBm) is that of a crushed mixer, not a
-    better one. From 60 to 70 % the gain gains 0.2 dB and the IIP3 3.1 dB (-11.3 to -8.2 dBm): the
-    switches come out of triode; at 65 % (the design, b_eff 0.644 at ss_hot) the margin is +91 mV on the
+    -26.6 dB with no bleed. The IIP3 read at low bleed (-2.6 dBm with none) is that of a crushed mixer,
+    not a better one. From 60 to 70 % the gain gains 0.2 dB and the IIP3 1.7 dB (-10.3 to -8.6 dBm,
+    corrected bench, note 41): the switches come out of triode; at 65 % (the design, b_eff 0.644 at ss_hot) the margin is +91 mV on the
     extracted core. The higher bleed lowers the starvation clip (DR3), which the sweep does not show.
 39. **Two layouts built at once broke each other.** In the sign-off, the faults lo_phase_swap and
     bleed_multiplier each rebuild the layout (make layout) at the same time, and one build stopped in
@@ -270,3 +272,51 @@ the hand-written test parameters `tests/cases/model_params_tt.txt` (not measured
     inside the subcircuit (unknown controlling source); the IF buffer's bench includes its cells one by
     one, not the top. Fix: only the vdd token is dropped, the measure follows the bench's last measure,
     and every cell include gives way to the corner's netlist.
+
+## 5. The two-tone bench corrected
+
+The bench twotone of sections 2 to 4 read the intercept from one run a level, 5 ns after the start. The
+exploration runs of this note (E) are ngspice runs of the bench's own deck at ff_hot_bcs and tt on the
+extracted core, with its run length, step, tone start or tone phases changed.
+
+41. **The two-tone bench read the IF buffer's settling as third order.** At ff_hot_bcs the 10 MHz
+    product read 9.6 dB above the 40 MHz one at -34 dBm (-47.4 against -56.9 dBc) and grew by 1 dB/dB
+    from -40 to -34 dBm; no third-order term does either. Cause: the run starts from the DC operating
+    point, the IF tones start at once and the LO shifts the core's DC output; both then decay through the
+    buffer's coupling (6 pF, 80 kohm): the output's differential mean fell 0.81, 0.58, 0.41, 0.29 mV over
+    successive 100 ns at -40 dBm, 0.71 a period. Over the 5 to 105 ns window this is a slow ramp, whose
+    share of each bin falls as 1/f, most at 10 MHz, and it adds to the product or takes from it with the
+    tones' phase. A run of 1.2 us at 2 ps settled to -52.74 dBc at ff_hot_bcs and -52.18 at tt (window
+    1105 to 1205 ns), against -49.90 and -52.66 read from 5 ns: 1.4 dB of IIP3 lost at ff_hot_bcs, 0.24
+    dB gained at tt. Fix: each level runs three times with the tones' phases at (0, 0), (120, -120) and
+    (240, -240) degrees, which keep both products' phase and cancel in the mean any term linear in one
+    tone (the tones' own start, and the gain's slow drift times a tone); a run with the tones off
+    removes what the LO alone leaves (0.2 dB). It reads -52.71 and -52.20 dBc, within 0.05 dB of the
+    long runs, its 10 and 40 MHz products within 0.05 dB of each other. Steps of 2, 5 and 10 ps read
+    -52.71, -52.72 and -52.75 dBc, so the bench steps at 10 ps: its seven 105 ns runs take 2.5 min a
+    corner, against 1.5 for the first bench's two at 2 ps. Not enough on their own: a raised-cosine start
+    of the tones over 50 or 100 ns (the 40 MHz product 2.5 to 3 dB low), a straight line fitted over the
+    window (it takes part of the one-cycle 10 MHz product: -51.6 against -52.2 dBc at tt), 1 nF on every
+    bias net (0.4 dB), and a settling of 1 us (ten times the run). Conversion, compression and c read the
+    tone itself, some 50 dB above the ramp's share, and are not moved.
+
+    The corrected bench on the same circuit, against the first one (the sign-off runs before and after
+    the correction; the model's IIP3 follows the transistors' within 0.03 dB):
+
+    | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
+    |---|---|---|---|---|---|---|---|
+    | IIP3, first bench, dBm | -7.67 | -8.69 | -8.87 | -7.92 | -8.53 | -8.43 | -9.05 |
+    | IIP3, corrected, dBm | -7.89 | -8.65 | -9.04 | -8.27 | -7.86 | -8.36 | -7.62 |
+    | IM3 slope, first bench, dB/dB | 2.87 | 2.98 | 2.93 | 2.92 | 2.66 | 2.96 | 2.44 |
+    | IM3 slope, corrected, dB/dB | 2.97 | 3.00 | 3.00 | 2.97 | 2.97 | 3.00 | 2.97 |
+
+    What it changes: the slope is 3.0 at every corner, so the intercept is read in the third-order
+    region and the im3_slope row is met. The IIP3 is met at tt, ss_hot_rlow and ff_hot_bcs and short at
+    the two cold corners, where the two-tone a3 is largest (-0.296 A/V^3 at ss_cold, -0.261 at ff_cold,
+    against -0.210 at tt; bench model) and the gain highest (14.13 and 12.72 dB), and at the two hot
+    1.08 V corners with high-resistance loads (ss_hot, ff_hot_wcs), whose drop leaves the switches the
+    least room (RV1); with low-resistance loads the same corners meet it. The worst intercept is no
+    longer at the least-gain corner, as notes 24, 26 and 31 read it, but at the most-gain one (ss_cold).
+    A trade of gain for IIP3 common to all corners still meets the 10 dB floor at ff_hot_bcs first; what
+    would close the row is a gain spread over the corners narrower than today's 3.8 dB, which the fixed
+    50 uA reference and the load resistors' corners set.
