@@ -53,7 +53,8 @@ let n = 0
 foreach lvl -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6
   alterparam prf_dbm = $lvl
   reset
-  tran 2p 55n 0 2p
+  * 10 ps steps: within 0.03 dB of 2 ps on P1dB (design notes)
+  tran 10p 55n 0 10p
   meas tran ific integ v(ifc) from=5n to=55n
   meas tran ifis integ v(ifs) from=5n to=55n
   meas tran rfic integ v(rfc) from=5n to=55n

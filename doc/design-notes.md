@@ -298,7 +298,9 @@ extracted core, with its run length, step, tone start or tone phases changed.
     of the tones over 50 or 100 ns (the 40 MHz product 2.5 to 3 dB low), a straight line fitted over the
     window (it takes part of the one-cycle 10 MHz product: -51.6 against -52.2 dBc at tt), 1 nF on every
     bias net (0.4 dB), and a settling of 1 us (ten times the run). Conversion, compression and c read the
-    tone itself, some 50 dB above the ramp's share, and are not moved.
+    tone itself, some 50 dB above the ramp's share, and are not moved. Bench compression steps at 10 ps
+    too: P1dB -18.47 at ss_cold and -16.82 dBm at ff_hot_bcs, against -18.50 and -16.84 at 2 ps, in
+    about half the time, which pays for the two-tone bench's longer runs in the sign-off.
 
     The corrected bench on the same circuit, against the first one (the sign-off runs before and after
     the correction; the model's IIP3 follows the transistors' within 0.03 dB):
