@@ -102,25 +102,25 @@ foreach lvl -34 -28
       print im3_1run_dbc
     end
     * sums over the phases: products as vectors, tones as power
-    let t = $sc10 + ic10
+    let t = ($sc10) + ic10
     set sc10 = $&t
-    let t = $ss10 + is10
+    let t = ($ss10) + is10
     set ss10 = $&t
-    let t = $sc40 + ic40
+    let t = ($sc40) + ic40
     set sc40 = $&t
-    let t = $ss40 + is40
+    let t = ($ss40) + is40
     set ss40 = $&t
-    let t = $sp20 + ic20^2 + is20^2
+    let t = ($sp20) + ic20^2 + is20^2
     set sp20 = $&t
-    let t = $sp30 + ic30^2 + is30^2
+    let t = ($sp30) + ic30^2 + is30^2
     set sp30 = $&t
     destroy all
   end
   * peak amplitudes, 2/T |integral|
-  let a20 = 2/100e-9*sqrt($sp20/3)
-  let a30 = 2/100e-9*sqrt($sp30/3)
-  let a10 = 2/100e-9*sqrt(($sc10/3-$oc10)^2+($ss10/3-$os10)^2)
-  let a40 = 2/100e-9*sqrt(($sc40/3-$oc40)^2+($ss40/3-$os40)^2)
+  let a20 = 2/100e-9*sqrt(($sp20)/3)
+  let a30 = 2/100e-9*sqrt(($sp30)/3)
+  let a10 = 2/100e-9*sqrt((($sc10)/3-($oc10))^2+(($ss10)/3-($os10))^2)
+  let a40 = 2/100e-9*sqrt((($sc40)/3-($oc40))^2+(($ss40)/3-($os40))^2)
   * tone and product power, mean of the two, in dBV
   let pf[$&k] = 10*log10((a20^2+a30^2)/2)
   let pim[$&k] = 10*log10((a10^2+a40^2)/2)
