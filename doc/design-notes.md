@@ -322,3 +322,26 @@ extracted core, with its run length, step, tone start or tone phases changed.
     A trade of gain for IIP3 common to all corners still meets the 10 dB floor at ff_hot_bcs first; what
     would close the row is a gain spread over the corners narrower than today's 3.8 dB, which the fixed
     50 uA reference and the load resistors' corners set.
+42. **IIP3, attempt 4, with the corrected bench: still short, bound at ss_cold.** Eleven candidates (E:
+    `make layout` on a scratch tree, then `signoff sim signoff/trabim.toml twotone conversion` at the
+    seven corners on the extracted core) pulled the LO coupling cap (9 to 11 um), the loads (9.8 down to
+    8.8 um), Rdeg (17.5 down to 12.5 um), the level of X (MF 1 to 3 fingers) and the switches (60 to 84
+    um, replica scaled). The table gives the worst IIP3 and the least gain of each step that set the
+    frontier (IIP3 at every corner 2.97 to 3.07 dB/dB in slope):
+
+    | candidate | ss_cold, dBm | ss_hot, dBm | worst IIP3, dBm | least gain, dB (ff_hot_bcs) |
+    |---|---|---|---|---|
+    | as built | -9.04 | -8.65 | -9.04 ss_cold | 10.31 |
+    | LO cap 11 um, loads 9.3 um | -8.70 | -8.60 | -8.70 ss_cold | 10.40 |
+    | and Rdeg 14 um (14 ohm) | -8.47 | -8.39 | -8.47 ss_cold | 10.21 |
+    | and Rdeg 12.5 um (16 ohm) | -8.33 | -8.27 | -8.33 ss_cold | 10.09 |
+    | and switches 84 um | -8.34 | -7.89 | -8.34 ss_cold | 9.92, under the floor |
+
+    Shorter loads, a lower X and wider switches free headroom: they move ss_hot and ff_hot_wcs by 0.35
+    to 0.5 dB but ss_cold by 0 to 0.16, which is not headroom-bound (note 22) but set by the pair and
+    the quad's commutation at cold. Only degeneration moves ss_cold, 1.2 dB of IIP3 there for each dB of
+    gain at ff_hot_bcs, and the floor stops it at -8.33 dBm. Not taken into the design: still short, and
+    at the 16 ohm point the gain floor keeps 0.09 dB. The row stays on signoff/pending at the built
+    figures; the frontier of these levers is about -8.3 dBm at ss_cold, and closing it needs the gain's
+    spread over corners narrowed (note 41), not another size.
+
