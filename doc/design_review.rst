@@ -134,7 +134,7 @@ The second review worked three cases; the table gives each one's state.
      - row iip3_transistors (S, extracted): -7.89 tt, -8.65 ss_hot, -9.04 ss_cold, -8.27 ff_cold,
        -7.86 ss_hot_rlow, -8.36 ff_hot_wcs, -7.62 ff_hot_bcs dBm against -5.5 to -6.3 from the DC fit;
        short at four corners, the cold ones and the hot ones with high-resistance loads, on
-       signoff/pending (design notes 26, 31 and 41); the extracted record at tt in
+       signoff/pending (design notes 26, 31, 41 and 42); the extracted record at tt in
        doc/records/iip3_extracted.md
    * - 2
      - the least gain is at 85 C with low resistors

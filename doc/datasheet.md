@@ -135,7 +135,8 @@ two runs; the ratio moves with the machine's load).
 - The IIP3 is short of -8 dBm at four corners: ss_cold (-9.06 dBm from the model, -9.04 on transistors),
   ss_hot (-8.67, -8.65), ff_hot_wcs (-8.37, -8.36) and ff_cold (-8.30, -8.27); the cold corners have the
   largest a3 and gain, the hot ones high-resistance loads at 1.08 V. A trade common to all corners meets
-  the 10 dB gain floor at ff_hot_bcs first (design notes 26, 31 and 41). It stands on `signoff/pending`.
+  the 10 dB gain floor at ff_hot_bcs first; a fourth attempt reached -8.33 dBm at ss_cold at the
+  floor (design notes 26, 31, 41 and 42). It stands on `signoff/pending`.
 - The quad-source node carries 385 to 412 fF after extraction (plan: 150 fF), its pole 6.5 to 7.6 GHz.
 - At the fast, hot, 1.08 V corners the bias reference's cascode MN2 is 57 mV into triode; the tail
   current holds (bench startup).
