@@ -60,7 +60,7 @@ The first review of the plan found ten faults; each is covered by a row of ``sig
      - a3 fitted within +-25 mV; the clip is the model's
      - bench gm, rows dr3_a3, dr3_switch_current, dr3_iip3_dc (S): switch current 0.55 to 0.58 mA a
        side; DC-fit IIP3 -5.55 to -6.29 dBm with degeneration at 11.4 ohm; transistor P1dB from bench
-       compression -16.84 to -18.50 dBm; bench model (S): a3 from the two-tone, 1.54 times the DC fit at
+       compression -16.82 to -18.47 dBm; bench model (S): a3 from the two-tone, 1.54 times the DC fit at
        tt, the clip at (1 - b) I_D, model P1dB -17.86 to -19.35 dBm (design notes 37)
    * - DR4
      - switches in triode at the LO peaks
@@ -73,7 +73,7 @@ The first review of the plan found ten faults; each is covered by a row of ``sig
      - output swing at ss_cold
      - high
      - gain re-centred, X kept low; P1dB at ss_cold measured on transistors
-     - bench compression (S): P1dB -18.50 dBm at ss_cold, IF swing at -20 dBm 0.194 V a side; bench
+     - bench compression (S): P1dB -18.47 dBm at ss_cold, IF swing at -20 dBm 0.193 V a side; bench
        model (S): P1dB -19.35 dBm at ss_cold, the limit's fit at its bound at every corner (note 37)
    * - DR6
      - tail error lands 2.5 (now 2.86) times on the switches
@@ -169,7 +169,7 @@ The revision's review found six faults in the plan's levers; each has a run in S
      - the stack is the budget, written per corner
      - bench oppoint rows rv1_stack_* and compression row rv1_if_swing_m20 (S). At ss_hot: tail 0.210,
        pair at the lowest X 0.178, X ripple 0.027, switch at the highest X 0.277, load 0.388 V, sum 1.08 V;
-       the IF swing at -20 dBm, 0.155 V a side, must come out of the switch's 0.277 V, whose Vdsat is
+       the IF swing at -20 dBm, 0.154 V a side, must come out of the switch's 0.277 V, whose Vdsat is
        about 0.19 V: the stack is 0.07 V short there, one of the IIP3 misses of case 1
    * - RV2
      - the resistor-corner comparison was misread

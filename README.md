@@ -52,7 +52,7 @@ worst- and best-case passives). The table gives each row at each corner.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs | state |
 |---|---|---|---|---|---|---|---|---|---|
 | conversion gain, dB | 10 to 17 | 12.39 | 11.95 | 14.13 | 12.72 | 10.84 | 11.67 | 10.31 | met |
-| input P1dB on transistors, dBm | at least -20 | -17.12 | -18.18 | -18.50 | -17.50 | -17.13 | -17.86 | -16.84 | met |
+| input P1dB on transistors, dBm | at least -20 | -17.10 | -18.15 | -18.47 | -17.48 | -17.11 | -17.84 | -16.82 | met |
 | two-tone IIP3 on transistors, dBm | at least -8 | -7.89 | -8.65 | -9.04 | -8.27 | -7.86 | -8.36 | -7.62 | short at four corners |
 | IM3 slope, dB/dB | 2.7 to 3.3 | 2.97 | 3.00 | 3.00 | 2.97 | 2.97 | 3.00 | 2.97 | met |
 | LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | 60.45 | - | - | - | - | - | - | met |

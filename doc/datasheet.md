@@ -79,7 +79,7 @@ carries:
 |---|---|---|---|---|---|---|---|
 | two-tone IIP3 on transistors, dBm | -7.89 | -8.65 | -9.04 | -8.27 | -7.86 | -8.36 | -7.62 |
 | IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.97 | 3.00 | 3.00 | 2.97 | 2.97 | 3.00 | 2.97 |
-| input P1dB on transistors, dBm | -17.12 | -18.18 | -18.50 | -17.50 | -17.13 | -17.86 | -16.84 |
+| input P1dB on transistors, dBm | -17.10 | -18.15 | -18.47 | -17.48 | -17.11 | -17.84 | -16.82 |
 | core transconductance, mS (at least 13.6) | 15.10 | 14.20 | 16.67 | 16.39 | 14.37 | 13.91 | 14.07 |
 
 The two-tone IIP3 on the extracted core at tt also has its own record, `doc/records/iip3_extracted.md`

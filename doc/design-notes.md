@@ -200,9 +200,11 @@ wiring estimates (design review, section 1).
     IIP3 row stays open with that figure (note 26 and the review's case 1).
 32. **What moved from the schematic, and why.** Each figure of the sign-off run that moved by more than
     0.3 dB (or 10 %) between S0 (schematic with the wiring estimates, degeneration 20 ohm) and the
-    extracted core as signed off (make test, degeneration 11.4 ohm), with the step that moved it: "layout"
-    is S0 against the extracted core at 20 ohm (a sign-off run of the same benches), "Rdeg" the rest. The
-    table gives the range over the seven corners, and the corner named where one corner alone crosses.
+    extracted core as signed off at the close of the layout work (make test, degeneration 11.4 ohm),
+    with the step that moved it: "layout" is S0 against the extracted core at 20 ohm (a sign-off run of
+    the same benches), "Rdeg" the rest. The table gives the range over the seven corners, and the corner
+    named where one corner alone crosses. All three runs used the first two-tone bench and 2 ps steps in
+    bench compression (note 41 corrects the one and halves the other's time).
 
     | figure | S0 | extracted | layout | Rdeg | cause |
     |---|---|---|---|---|---|
@@ -250,8 +252,8 @@ the hand-written test parameters `tests/cases/model_params_tt.txt` (not measured
 37. **With the two-tone a3 and the clip, the limit has nothing left to do.** The two-tone a3 at tt is
     -0.210 A/V^3, 1.54 times the DC fit's -0.136 (corrected bench, note 41): with it and the clip at
     (1 - b) I_D the model compresses before the transistors, so the limit's fit runs to its upper bound
-    (V_lim 2 V, where it plays no part) and the model's P1dB (-18.58 dBm at tt) is 1.46 dB under the
-    transistors' (-17.12). The
+    (V_lim 2 V, where it plays no part) and the model's P1dB (-18.58 dBm at tt) is 1.48 dB under the
+    transistors' (-17.10). The
     model's P1dB is the pessimistic one; the clip is the plan's, and no fit of the limit can give it
     back.
 38. **The bleed sweep shows why the bleed is there** (make bleed-sweep, ss_hot, 1.08 V, schematic core).
