@@ -218,8 +218,9 @@ def main():
     rl = zt20 / a_buf * math.sqrt(1 + (20e6 / fp) ** 2)
     cl = 1 / (2 * math.pi * rl * fp)
     # an amplitude not run takes c at 0.4, and the parameter file says so
-    table = {f"c_{int(round(a * 10)):02d}": c_of.get(a, c_of[0.4]) for a in (0.2, 0.3, 0.4, 0.5, 0.6)}
-    copied = [f"c_{int(round(a * 10)):02d}" for a in (0.2, 0.3, 0.4, 0.5, 0.6) if a not in c_of]
+    keys = {a: f"c_{int(round(a * 10)):02d}" for a in (0.2, 0.3, 0.4, 0.5, 0.6)}
+    table = {k: c_of.get(a, c_of[0.4]) for a, k in keys.items()}
+    copied = [k for a, k in keys.items() if a not in c_of]
     params = {"k_in": k_in, "a1": a1, "a3": a3, "i_sw": i_sw, **table, "a_lo": 0.4,
               "rl": rl, "cl": cl, "v_lim": 0.5, "p": 6, "a_buf": a_buf, "i_dd": i_dd, "vdd": VDD}
     path = os.path.join(DIR, "model_params.txt")

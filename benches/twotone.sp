@@ -8,10 +8,11 @@
 * seventh lands on a product. Run at two levels 6 dB apart; the intercept is
 * read at the lower one, the slope between them.
 * The IF buffer's coupling (6 pF, 80 kohm) settles for about a microsecond,
-* and what still settles after 5 ns lands in the product bins. Each level runs three times
-* with the tones' phases at (0, 0), (120, -120) and (240, -240) degrees:
-* both products keep their phase, any term linear in a tone cancels in the
-* mean, and a run with the tones off removes what the LO alone leaves.
+* and what still settles after 5 ns lands in the product bins. Each level
+* runs three times with the tones' phases at (0, 0), (120, -120) and
+* (240, -240) degrees: both products keep their phase, any term linear in a
+* tone cancels in the mean, and a run with the tones off removes what the LO
+* alone leaves.
 .include ../cells/trabim.spice
 .include lo_source.spice
 

@@ -345,5 +345,13 @@ extracted core, with its run length, step, tone start or tone phases changed.
     gain at ff_hot_bcs, and the floor stops it at -8.33 dBm. Not taken into the design: still short, and
     at the 16 ohm point the gain floor keeps 0.09 dB. The row stays on signoff/pending at the built
     figures; the frontier of these levers is about -8.3 dBm at ss_cold, and closing it needs the gain's
-    spread over corners narrowed (note 41), not another size.
+    spread over corners narrowed (note 41), not another size. The scan found one limit of the layout
+    script: the quad's three strap tracks are placed for 3 um switch fingers, and at 2.5 um they short
+    GLP to ON (caught by the extraction's LVS); they would have to scale with the finger width before
+    the switches change.
+43. **Two record targets at once stopped one of them.** make model-sweeps and make iip3-extracted, each
+    starting with make layout, ran together; signoff refused the second extraction of the core while
+    the first held its folder, and model-sweeps stopped with nothing written. Fix: both asked of one
+    make (`make model-sweeps iip3-extracted`), which builds the layout once; the refusal is signoff's
+    guard of its folder, and it failed loudly, as it should.
 
