@@ -1,17 +1,22 @@
-* Trabim transconductor with the switches steered (review findings DR1, DR3)
+* Trabim transconductor with the switches steered (review findings DR1, DR3, RC6)
+*******************************************************************************
+* gm.sp   a1 and a3 of the core, switches steered
+*******************************************************************************
 * The gates GP/GN are driven about VRF by a differential DC voltage vd (ideal drivers behind the coupling
-* caps), OP/ON are held by ideal sources 0.34 V under VDD (the loads' drop at tt), and the switches are
-* held steered through VLOP/VLON (LO+ phase up 0.3 V, LO- phase down 0.3 V). The differential output
-* current I(OP) - I(ON) is fitted by i = a1 vd + a3 vd^3 (odd least squares, vd within +-25 mV, a third of the starvation onset)
-* and again with VLOP and VLON swapped, which must change its sign. Prints a1_ms, a3 (A/V^3), the
-* per-side switch current at vd = 0 and the IIP3 they imply: at the gates, sqrt(4/3 |a1/a3|), and in
-* available power of the 100 ohm source through k_in = v_gate/v_emf at 2.44 GHz, read on a second copy of
-* the mixer driven from that source.
+* caps), OP/ON are held by ideal sources at the loads' DC level, and the switches are held steered
+* through VLOP/VLON (LO+ phase up 0.3 V, LO- phase down 0.3 V). The hold level is the loads' DC drop that
+* the bias sets at this corner, read on the second copy of the mixer (xmix2, loads in place) before the
+* sweep and printed as hold_drop_v (review RC6). The differential output current I(OP) - I(ON) is fitted
+* by i = a1 vd + a3 vd^3 (odd least squares, vd within +-25 mV, a third of the starvation onset) and
+* again with VLOP and VLON swapped, which must change its sign. Prints a1_ms, a3 (A/V^3), the per-side
+* switch current at vd = 0 and the IIP3 they imply: at the gates, sqrt(4/3 |a1/a3|), and in available
+* power of the 100 ohm source through k_in = v_gate/v_emf at 2.44 GHz, read on xmix2 driven from that
+* source.
 .include ../cells/trabim.spice
 .include trabim_open.spice
 .include lo_source.spice
 
-.param vdd=1.2 vsteer=0.3 vhold={vdd-0.34}
+.param vdd=1.2 vsteer=0.3
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 * The gate drive: vd is the differential voltage, split about VRF.
@@ -20,9 +25,10 @@ bgp gp 0 v={v(vrf)+v(vdn)/2}
 bgn gn 0 v={v(vrf)-v(vdn)/2}
 vofp vlop vlo dc {vsteer}
 vofn vlon vlo dc {-vsteer}
-* The load nodes held at the loads' DC level; the currents are read in these sources.
-vop op 0 {vhold}
-von on 0 {vhold}
+* The load nodes held at the loads' DC level (set below from xmix2); the currents are read in these
+* sources.
+vop op 0 {vdd-0.34}
+von on 0 {vdd-0.34}
 rsp rfp 0 50
 rsn rfn 0 50
 vlop1 lop 0 0
@@ -45,6 +51,18 @@ cload2 ifp2 ifn2 1p
 xmix2 vdd 0 iref2 rfp2 rfn2 lop2 lon2 ifp2 ifn2 vlop2 vlon2 vlo2 vbn2 vrf2 vbp2 vbpc2 gp2 gn2 xp2 xn2 op2 on2 trabim_open
 
 .control
+* The loads' DC drop on xmix2, mean of both sides; a start value that no
+* run gives shows a failed read.
+let hold_drop_v = -9
+op
+let hold_drop_v = v(vdd) - (v(op2) + v(on2))/2
+print hold_drop_v
+if hold_drop_v < 0.05
+  echo "Error: the loads' drop on xmix2 did not read"
+end
+let vhold = v(vdd) - hold_drop_v
+alter vop dc = $&vhold
+alter von dc = $&vhold
 * Current into the core at OP less that at ON: the sources deliver it, so it is -i(vop) + i(von).
 dc vd -0.025 0.025 0.001
 let vx = v(vdn)

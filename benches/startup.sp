@@ -1,6 +1,6 @@
 * Trabim bias loop: start-up, return ratio and step response
 *******************************************************************************
-* startup.sp   bias loop start-up, loop gain, IREF step
+* startup.sp   bias loop start-up, loop gain, reference step
 *******************************************************************************
 * The bias loop MQ/MQC -> MPQ -> MPB -> MB (GB), with MN2 gated at GB, has a
 * zero-current state that MST clears. Three checks at the corner's vdd:
@@ -13,7 +13,10 @@
 *    itest + i_ret, and the closed loop is 1 / (1 - T). The overlaps from
 *    VBN and vq into GB (MN2, MQC, MPB) stay in the local load; at 10 MHz
 *    they return about 5 % of i_ret at tt.
-* 3. IREF +5 % at 21 us in the ramp run; tail overshoot beyond its final step.
+* 3. I_cl +2.5 uA (5 % at tt) at 21 us in the ramp run, a sink at R_cl's
+*    top; tail overshoot beyond its final step where the clamp binds (I_R =
+*    I_cl); where the servo binds the tail follows I_head, and the step is
+*    printed only. IREF itself moves I_cl only through Vgs(MD), 1 % for 5 %.
 * Prints startup_error_pct (worst of the two starts), loop_gain_max,
 * loop_pm_deg and step_overshoot_pct, with the figures behind them, and
 * the time each start takes to come within 1 %.
@@ -23,8 +26,10 @@
 * zero = 0: VDD ramps from 0; zero = 1: VDD at vdd from t = 0
 .param vdd=1.2 zero=0 tramp=5u
 vdd   vdd   0     pwl(0 {zero*vdd} {tramp} {vdd})
-* IREF setting in uA: 50, then +5 % at 21 us
-vset  iset  0     pwl(0 50 21u 50 21.02u 52.5)
+* IREF setting in uA
+vset  iset  0     50
+* the clamp's step: 2.5 uA more through MVF at 21 us
+istep xdut.xbias.scl 0 pwl(0 0 21u 0 21.02u 2.5u)
 * An ideal source would push 50 uA into IREF above a low VDD. This one is a
 * PMOS mirror output: within 1 % down to 0.2 V across it, none at 0 V.
 biref vdd   iref  i=v(iset)*1e-6*tanh(max(v(vdd,iref),0)/0.075)
@@ -62,6 +67,12 @@ let g_mpb        = @n.xdut.xbias.xmpb.nsg13_lv_pmos[gds]
 let g_mst        = @n.xdut.xbias.xmst.nsg13_lv_nmos[gm] + @n.xdut.xbias.xmst.nsg13_lv_nmos[gds]
 let g_local      = g_mb + g_mpb + g_mst + @n.xdut.xbias.xmst.nsg13_lv_nmos[gmb]
 print itail_op_ma gb_op_v gm_mpb gm_mst
+* I_cl is the tail's input only where the clamp binds (MPS, the lesser Vds,
+* in triode); where the servo binds the tail follows I_head, not I_cl
+set servo_binds = 0
+if abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[vds]) < abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[vds])
+  set servo_binds = 1
+end
 * set keeps 6 digits: the tail current goes as its value and the rest
 set s_itail_hi = $&itail_op_ma
 let itail_rest = itail_op_ma - $s_itail_hi
@@ -141,9 +152,15 @@ print startup_error_pct
 * step: final less value before, over value before; overshoot beyond it
 let step_size_pct      = (it_step_fin - it_step_pre)/it_step_pre*100
 let step_overshoot_pct = (it_step_max - it_step_fin)/(it_step_fin - it_step_pre)*100
-if step_size_pct < 2.5
-  echo "ERROR: the tail moved under half of the 5 % IREF step"
+let step_servo_binds = $servo_binds
+if $servo_binds > 0.5
+  echo "step: the servo binds at this corner, so the tail does not follow I_cl; the step is printed only"
+  print step_servo_binds step_size_pct
+else
+  if step_size_pct < 2.5
+    echo "ERROR: the tail moved under half of the 5 % clamp step"
+  end
+  print step_servo_binds step_size_pct step_overshoot_pct
 end
-print step_size_pct step_overshoot_pct
 .endc
 .end

@@ -1,58 +1,78 @@
 *******************************************************************************
-* trabim_bias.spice   Trabim bias, tail level tracking the tail's Vdsat
+* trabim_bias.spice   Trabim bias: tails at the knee, current from rppd
 *******************************************************************************
-* IREF 50 uA in; about 0.31 mA in all at tt. Units: NMOS 10u/0.5u at 25 uA,
-* pair finger 5u/0.13u at 50 uA, switch replica 5.1u/0.13u at 37.5 uA, PMOS
-* 10u/0.5u at 25 uA, bleed cascode at 15 uA/um. Mirror copies use whole
-* fingers of the unit's width: in this kit a 5 um finger carries 25 % less
-* per um than a 10 um one, and the ratio moves over corners.
-* n1 = GB - Vgs(MN2) and t = GB - Vgs(MT) are Vgs differences at density
-* ratios; the tail sits at t + Vgs(MR) - Vgs(pair), 46 to 52 mV above its
-* Vdsat (PSP vdss) over the sign-off corners, and 14 to 32 mV above n1.
+* IREF 50 uA in. The tail reference I_R = min(I_cl, I_head) feeds the tail
+* replica MN1 (2 units): I_cl = V_cl / R_cl, V_cl a Vgs difference of MD and
+* MVF; I_head the current that puts 0.8 (VDD - S) across the load replica
+* RH. Both follow 1/R_rppd, so the loads' drop holds over the resistor
+* corner; I_cl binds at tt and the cold corners, I_head at the hot 1.08 V
+* ones. Units: NMOS 10u/0.5u at I_R/2, pair finger 5u/0.13u at 2 I_R,
+* switch replica 5.1u/0.13u at 0.75 I_R, PMOS 10u/0.5u at I_R/2. Mirror
+* copies use whole fingers of the unit's width: a 5 um finger carries 25 %
+* less per um than a 10 um one, and the ratio moves over corners. t = GB -
+* Vgs(MT) and n1 = GB - Vgs(MN2) are Vgs differences at density ratios: the
+* tail sits within 11 mV of its Vdsat (PSP vdss), MN1 within 16 mV of it.
 .subckt trabim_bias VDD VSS IREF VBN VBNC VBP VBPC VRF VLO
 
-*---- VBN: tail unit at 25 uA at the tail's Vds -------------------------------
-* IREF in
-xrin  IREF  VBN   VSS   rppd                w=1u     l=0.5u
+*---- I_cl: V_cl across rppd --------------------------------------------------
+* IREF diode D, 12.5 uA/um
+xmd   IREF  IREF  VSS   VSS  sg13_lv_nmos  w=4u     l=0.5u  ng=2
+* follower F, 1.25 uA/um: V_cl = Vgs(D) - Vgs(F)
+xmvf  mpd   IREF  scl   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
+* R_cl, 3.1 kohm: I_cl = I_R at tt
+xrcl  scl   VSS   VSS   rppd                w=1u     l=11.8u
+* PMOS diode, I_cl
+xmpd  mpd   mpd   VDD   VDD  sg13_lv_pmos  w=40u    l=0.5u  ng=4
+
+*---- I_R: clamp and servo in series into VBN ---------------------------------
+* clamp, copy of I_cl
+xmpc  pc    mpd   VDD   VDD  sg13_lv_pmos  w=40u    l=0.5u  ng=4
+* servo device, gate from the OTA
+xmps  dn    vs    pc    VDD  sg13_lv_pmos  w=40u    l=0.5u  ng=4
+* One of MPC and MPS is in triode by design: MPS where I_cl binds, MPC
+* where the servo does.
+
+*---- I_head: load replica and servo ------------------------------------------
+* unit copy, at n1 through its cascode
+xmh   yh    VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmhc  hh    gb    yh    VSS  sg13_lv_nmos  w=140u   l=0.5u  ng=14
+* load replica RH, 28 kohm
+xrh   VDD   hh    VSS   rppd                w=1u     l=108u
+* target Y = VDD - 0.8 (VDD - S), 0.44 Mohm, 2 uA into S
+xra   VDD   yy    VSS   rhigh               w=0.5u   l=120u
+xrb   yy    s1    VSS   rhigh               w=0.5u   l=30u
+* OTA: PMOS pair, H against Y
+xmoa  oa    yy    ot    VDD  sg13_lv_pmos  w=20u    l=0.5u  ng=2
+xmob  vs    hh    ot    VDD  sg13_lv_pmos  w=20u    l=0.5u  ng=2
+* NMOS mirror
+xmoc  oa    oa    VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+xmod  vs    oa    VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+* tail, I_cl / 4
+xmot  ot    mpd   VDD   VDD  sg13_lv_pmos  w=2.5u    l=0.5u  ng=1
+* compensation, 3 pF, to VSS: vs starts low
+xccs  vs    VSS   cap_cmim                  w=45u    l=45u
+* start-up pull-down, {msu}
+xmsu  vs    IREF  VSS   VSS  sg13_lv_nmos  w=0.3u  l=10u ng=1
+
+*---- VBN: tail unit at I_R/2 at the tail's Vds -------------------------------
 * tail replica, 2 units, drain n1
 xmn1  n1    VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
-* cascode at 1/8 unit density, low vdss
-xmn2  VBN   gb    n1    VSS  sg13_lv_nmos  w=160u   l=0.5u  ng=16
-* MN1 sits 14 to 32 mV under the tail's Vds so that MN2 stays saturated at
-* ss_hot. MK takes the 2.2 % that this adds to the tails out of IREF: one
-* long diode of 22 unit segments, 1.08 uA within 1 % over corners.
-xmk1  VBN   VBN   k1    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk2  k1    VBN   k2    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk3  k2    VBN   k3    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk4  k3    VBN   k4    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk5  k4    VBN   k5    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk6  k5    VBN   k6    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk7  k6    VBN   k7    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk8  k7    VBN   k8    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk9  k8    VBN   k9    VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk10 k9    VBN   k10   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk11 k10   VBN   k11   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk12 k11   VBN   k12   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk13 k12   VBN   k13   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk14 k13   VBN   k14   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk15 k14   VBN   k15   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk16 k15   VBN   k16   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk17 k16   VBN   k17   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk18 k17   VBN   k18   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk19 k18   VBN   k19   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk20 k19   VBN   k20   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk21 k20   VBN   k21   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-xmk22 k21   VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
+* cascode, 1/7 unit density: n1 at the tail's Vds
+xmn2  dn    gb    n1    VSS  sg13_lv_nmos  w=240u   l=0.5u  ng=24
+* level shift dn - VBN: room for MN2
+xrvb  dn    VBN   VSS   rhigh               w=0.5u   l=108u
+xmvb  VBN   VBN   VSS   VSS  sg13_lv_nmos  w=0.5u   l=4u  ng=1
+xcvb  dn    VBN   cap_cmim                  w=26u   l=26u
 * start-up, off in operation
 xmst  VDD   VBN   gb    VSS  sg13_lv_nmos  w=1u     l=2u    ng=1
 
 *---- GB: Vdsat reference -----------------------------------------------------
-* diode, 12.5 uA; L = 0.3 tilts GB up at the cold corners
-xmb   gb    gb    VSS   VSS  sg13_lv_nmos  w=2.2u   l=0.3u  ng=1
+* diode, I_R/4; L = 0.3 tilts GB up at the cold corners
+xmb   gb    gb    VSS   VSS  sg13_lv_nmos  w=4.2u   l=0.3u  ng=1
 
 *---- VBNC, VRF: pair gate bias -----------------------------------------------
-* follower from GB, deep weak inversion: t = n1 + 72 to 99 mV
-xmt   dt    gb    t     VSS  sg13_lv_nmos  w=600u   l=1u    ng=60
+* follower from GB, deep weak inversion: t at the tail's Vdsat
+xmt   dt    gb    t     VSS  sg13_lv_nmos  w=600u   l=0.5u  ng=60
 * follower cascode
 xmtc  VDD   VBNC  dt    VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
 * t sink, 2 units
@@ -68,7 +88,7 @@ xcrf  VRF   VSS   cap_cmim                  w=36u    l=36u
 * unit copy
 xmq   yq    VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 * cascode at MN2's density: yq = n1
-xmqc  vq    gb    yq    VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
+xmqc  vq    gb    yq    VSS  sg13_lv_nmos  w=140u   l=0.5u  ng=14
 * PMOS diode, 3.1 uA a finger
 xmpq  vq    vq    VDD   VDD  sg13_lv_pmos  w=80u    l=1u    ng=8
 * to MB, 4 fingers
@@ -84,28 +104,31 @@ xmpl  VLO   vq    VDD   VDD  sg13_lv_pmos  w=120u   l=1u    ng=12
 * tail replica, 2 units
 xmn3  n3    VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
 * pair finger: n3 = tail drain
-xmn4  VBP   VBNC  s4    VSS  sg13_lv_nmos  w=5u     l=0.13u ng=1
+xmn4  dq    VBNC  s4    VSS  sg13_lv_nmos  w=5u     l=0.13u ng=1
 * 30 mV: the pair runs at Vds 0.1 V at crossing, MN4 at 0.3 to 0.6 V
 xr4   s4    n3    VSS   rppd                w=1u     l=2u
 * bleed replica, 2 units
 xmp1  p1    VBP   VDD   VDD  sg13_lv_pmos  w=20u    l=0.5u  ng=2
 * bleed cascode replica; 3.8 um matches the 10 um fingers' Vgs
-xmp2  VBP   VBPC  p1    VDD  sg13_lv_pmos  w=3.8u   l=0.13u ng=1
+xmp2  dq    VBPC  p1    VDD  sg13_lv_pmos  w=3.8u   l=0.13u ng=1
+* level shift VBP - dq: room for MP2
+xrq   VBP   dq    VSS   rhigh               w=0.5u   l=108u
+xmpv  VBP   VBP   VDD   VDD  sg13_lv_pmos  w=0.5u   l=4u  ng=1
 
 *---- VBPC: bleed cascode gate ------------------------------------------------
 * diode: VDD - VBPC = bleed cascode Vgs + bleed Vsd
-xmc   VBPC  VBPC  VDD   VDD  sg13_lv_pmos  w=0.35u  l=0.13u ng=1
-* sink, 22 to 34 uA in weak inversion: VBPC is 0.15 V at ss_hot
-xmn5  VBPC  vw    VSS   VSS  sg13_lv_nmos  w=160u   l=1u    ng=16
+xmc   VBPC  VBPC  VDD   VDD  sg13_lv_pmos  w=0.37u  l=0.13u ng=1
+* sink, 25 uA in weak inversion: VBPC is 0.15 V at ss_hot
+xmn5  VBPC  vw    VSS   VSS  sg13_lv_nmos  w=160u  l=1u    ng=16
 * its diode, 6.25 uA
-xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
+xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u   l=1u    ng=4
 
 *---- VLO: S + Vgs of a switch finger -----------------------------------------
 * S follower cascode, 8 units
 xmfc  f1    VBNC  VDD   VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
-* S follower, 2 pair fingers at 22 uA each; S knob: 1, 2, 3 fingers
+* S follower, 3 pair fingers at 15 uA each; S knob: 1, 2, 3 fingers
 * put S at T + 40, 70, 85 mV
-xmf   f1    VBNC  s1    VSS  sg13_lv_nmos  w=10u    l=0.13u ng=2
+xmf   f1    VBNC  s1    VSS  sg13_lv_nmos  w=15u    l=0.13u ng=3
 * S sink, 3 units
 xmn7  s1    VBN   VSS   VSS  sg13_lv_nmos  w=30u    l=0.5u  ng=3
 * switch replica, 7.3 uA/um as the switches

@@ -6,8 +6,8 @@
 
 *---- loads -------------------------------------------------------------------
 * about 640 ohm: 0.34 V at 0.53 mA
-xrlp  VDD   OP    VSS   rppd      w=4u   l=9.8u
-xrln  VDD   ON    VSS   rppd      w=4u   l=9.8u
+xrlp  VDD   OP    VSS   rppd      w=4u   l=11.8u
+xrln  VDD   ON    VSS   rppd      w=4u   l=11.8u
 
 *---- IF pole -----------------------------------------------------------------
 * 0.73 pF across, pole near 170 MHz

@@ -347,17 +347,29 @@ def bleed(yc):
     return pts, -xl
 
 
+# ---- degeneration ------------------------------------------------------------
+# Rdeg is one rppd across the pair's centre, 17.5 um wide so that each end
+# takes 4 straps; its length sets the value, at typ R = 14.85 RDL + 4.0 ohm
+# (RDL in um, on a 10 nm grid). xrdeg in cells/trabim_gm.spice has l = RDL.
+#   RDL, um     1.62   2.02   2.42   2.83
+#   R, ohm      28.1   34.0   39.9   46.0
+RDW = 17.5                                # width
+RDL = 2.20                                # length, 36.7 ohm
+RDL_MAX = 3.2                             # room in the floor plan, 51 ohm
+
 # ---- floor plan --------------------------------------------------------------
 Y_TAIL = 0.0                              # tails, row 2
-Y_RDEG = 26.0                             # degeneration body
-RDW = 17.5                                # degeneration width, 11.4 ohm
-Y_PAIR = 28.5                             # pair active
-Y_XP, Y_XN = 35.3, 36.3                   # X buses, Metal4
-Y_QUAD = 38.0                             # quad, row 2
-Y_CASC = 50.0                             # bleed cascodes
+Y_RDEG = 26.0                             # degeneration body, SN end
+Y_PAIR = 31.2                             # pair active, RDL_MAX + 2 over Rdeg
+Y_XP, Y_XN = 38.0, 39.0                   # X buses, Metal4
+Y_QUAD = 40.7                             # quad, row 2
+Y_CASC = 52.7                             # bleed cascodes
 X_CIN = 33.0                              # RF caps' inner edge
 CIN = 42.0                                # RF cap side, 2.6 pF
-X_CLO, Y_CLO, CLO = 24.0, 49.0, 9.0       # LO caps' inner edge, bottom, side
+X_CLO, Y_CLO, CLO = 24.0, 51.7, 9.0       # LO caps' inner edge, bottom, side
+assert 0.5 <= RDL <= RDL_MAX and abs(RDL * 100 - round(RDL * 100)) < 1e-6, \
+    f"RDL {RDL} um: 0.5 to {RDL_MAX} on a 10 nm grid"
+assert Y_PAIR >= Y_RDEG + RDL_MAX + 2.0, "no room for RDL_MAX under the pair"
 
 
 def sym(x, s):
@@ -405,9 +417,9 @@ def side(s, gp_y, gn_y, quad_ends):
     xt = sym(X_CLO - 1.6, s)
     rect("tm1", sym(X_CLO + 1.0, s), Y_CLO + 1.0 - 0.82, xt, Y_CLO + 1.0 + 0.82)
     tm1_tap(xt, Y_CLO + 1.0, "m3")
-    vtrack("m3", xq, yq, 48.2, w=0.4)
-    track("m3", min(xq, xt) - 0.2, max(xq, xt) + 0.2, 48.0, h=0.4)
-    vtrack("m3", xt, 47.8, Y_CLO + 1.0, w=0.4)
+    vtrack("m3", xq, yq, Y_CLO - 0.8, w=0.4)
+    track("m3", min(xq, xt) - 0.2, max(xq, xt) + 0.2, Y_CLO - 1.0, h=0.4)
+    vtrack("m3", xt, Y_CLO - 1.2, Y_CLO + 1.0, w=0.4)
     # LO gate bias rhigh, 7 um, above the cap: GLP to VLOP
     xc = sym(X_CLO + CLO / 2, s)
     pcell("rhigh", xc - 0.25, Y_CLO + CLO + 1.5, w="0.5u", l="7u")
@@ -451,14 +463,14 @@ def core():
         track("m4", min(xs) - 0.3, max(xs) + 0.3, ybus[net], h=0.5)
         label("m4", min(xs), ybus[net], net)
 
-    # sources: pair straps down to the tails, through Rdeg's ends
-    pcell("rppd", -RDW / 2, Y_RDEG, w=f"{RDW}u", l="0.5u")
-    yrd = {"SP": Y_RDEG + 0.78, "SN": Y_RDEG - 0.28}
+    # sources: pair straps down to the tails, through Rdeg's ends; one gap
+    # strap a side for each net, so that each end of Rdeg lands 4
+    pcell("rppd", -RDW / 2, Y_RDEG, w=f"{RDW}u", l=f"{RDL}u")
+    yrd = {"SP": Y_RDEG + RDL + 0.28, "SN": Y_RDEG - 0.28}
     ytail = {"SP": [3.0, 7.0, 3.0 + TROW, 7.0 + TROW], "SN": [2.0, 6.0, 2.0 + TROW, 6.0 + TROW]}
+    xgap = {"SP": 3.45, "SN": 6.9}        # gap B|A, gap A|A
     for net in ("SP", "SN"):
-        pts = list(pp[net])
-        if net == "SP":
-            pts += [(-3.45, pp["SP"][0][1]), (3.45, pp["SP"][0][1])]
+        pts = list(pp[net]) + [(sym(xgap[net], s), pp[net][0][1]) for s in (-1, 1)]
         for x, y in pts:
             via(x, y, "m2", "m3")
             vtrack("m3", x, min(ytail[net]) - 0.2, y, w=0.4)
