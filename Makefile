@@ -64,8 +64,8 @@ test: layout model-test
 
 # Crossed corners that signoff/trabim.toml does not keep, each block's shortest bench.
 crossings: check-tools
-	$(SIGNOFF) sim tests/cases/crossings.toml oppoint conversion gm ifbuf twotone startup \
-	  --corner ss_cold_bcs,tt_wcs,tt_bcs
+	$(SIGNOFF) sim tests/cases/crossings.toml oppoint conversion gm ifbuf twotone startup servo \
+	  --corner ss_cold_bcs,tt_wcs,tt_bcs,ss_cold_132,tt_108
 
 # Known answers (gain, IIP3 with a3 = 0, P1dB against the clip, LO phase) on the typical test
 # parameters, then a missing and five broken parameter files, each of which must stop the model.

@@ -13,7 +13,7 @@
 *    itest + i_ret, and the closed loop is 1 / (1 - T). The overlaps from
 *    VBN and vq into GB (MN2, MQC, MPB) stay in the local load; at 10 MHz
 *    they return about 5 % of i_ret at tt.
-* 3. I_cl +2.5 uA (5 % at tt) at 21 us in the ramp run, a sink at R_cl's
+* 3. 5 uA more through MVF at 21 us in the ramp run, a sink at R_cl's
 *    top; tail overshoot beyond its final step where the clamp binds (I_R =
 *    I_cl); where the servo binds the tail follows I_head, and the step is
 *    printed only. IREF itself moves I_cl only through Vgs(MD), 1 % for 5 %.
@@ -28,8 +28,8 @@
 vdd   vdd   0     pwl(0 {zero*vdd} {tramp} {vdd})
 * IREF setting in uA
 vset  iset  0     50
-* the clamp's step: 2.5 uA more through MVF at 21 us
-istep xdut.xbias.scl 0 pwl(0 0 21u 0 21.02u 2.5u)
+* the clamp's step: 5 uA more through MVF at 21 us, the tail about 5 %
+istep xdut.xbias.scl 0 pwl(0 0 21u 0 21.02u 5u)
 * An ideal source would push 50 uA into IREF above a low VDD. This one is a
 * PMOS mirror output: within 1 % down to 0.2 V across it, none at 0 V.
 biref vdd   iref  i=v(iset)*1e-6*tanh(max(v(vdd,iref),0)/0.075)
@@ -67,10 +67,11 @@ let g_mpb        = @n.xdut.xbias.xmpb.nsg13_lv_pmos[gds]
 let g_mst        = @n.xdut.xbias.xmst.nsg13_lv_nmos[gm] + @n.xdut.xbias.xmst.nsg13_lv_nmos[gds]
 let g_local      = g_mb + g_mpb + g_mst + @n.xdut.xbias.xmst.nsg13_lv_nmos[gmb]
 print itail_op_ma gb_op_v gm_mpb gm_mst
-* I_cl is the tail's input only where the clamp binds (MPS, the lesser Vds,
-* in triode); where the servo binds the tail follows I_head, not I_cl
+* I_cl is the tail's input only where the clamp binds: the OTA railed low
+* (vs under 50 mV), MPS fully on; where the servo binds or takes part, near
+* the limbs' crossing, the tail follows I_head, not I_cl
 set servo_binds = 0
-if abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[vds]) < abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[vds])
+if v(xdut.xbias.vs) > 0.05
   set servo_binds = 1
 end
 * set keeps 6 digits: the tail current goes as its value and the rest

@@ -2,29 +2,32 @@
 * trabim_bias.spice   Trabim bias: tails at the knee, current from rppd
 *******************************************************************************
 * IREF 50 uA in. The tail reference I_R = min(I_cl, I_head) feeds the tail
-* replica MN1 (2 units): I_cl = V_cl / R_cl, V_cl a Vgs difference of MD and
-* MVF; I_head the current that puts 0.8 (VDD - S) across the load replica
-* RH. Both follow 1/R_rppd, so the loads' drop holds over the resistor
-* corner; I_cl binds at tt and the cold corners, I_head at the hot 1.08 V
-* ones. Units: NMOS 10u/0.5u at I_R/2, pair finger 5u/0.13u at 2 I_R,
-* switch replica 5.1u/0.13u at 0.75 I_R, PMOS 10u/0.5u at I_R/2. Mirror
-* copies use whole fingers of the unit's width: a 5 um finger carries 25 %
-* less per um than a 10 um one, and the ratio moves over corners. t = GB -
-* Vgs(MT) and n1 = GB - Vgs(MN2) are Vgs differences at density ratios: the
-* tail sits within 11 mV of its Vdsat (PSP vdss), MN1 within 16 mV of it.
+* replica MN1 (2 units). I_cl = V_cl / R_cl, V_cl the Vgs difference of MD
+* and MVF; I_head the current that puts 0.8 (VDD - S) across the load
+* replica RH, S the X level's replica. Both follow 1/R_rppd, so the loads'
+* drop holds over the resistor corner; I_cl binds at tt and the cold
+* corners, I_head at the hot 1.08 V ones. Units: NMOS 10u/0.5u at I_R/2,
+* pair finger 5u/0.13u at 2 I_R, switch replica 5.1u/0.13u at 0.75 I_R,
+* PMOS 10u/0.5u at I_R/2. Mirror copies use whole fingers of the unit's
+* width: a 5 um finger carries 25 % less per um than a 10 um one, and the
+* ratio moves over corners. t = GB - Vgs(MT) and n1 = GB - Vgs(MN2) are Vgs
+* differences at density ratios: the tails sit -3 to +11 mV from their
+* Vdsat (PSP vdss), MN1 -22 to +10 mV from the tails' Vds.
 .subckt trabim_bias VDD VSS IREF VBN VBNC VBP VBPC VRF VLO
 
 *---- I_cl: V_cl across rppd --------------------------------------------------
 * IREF diode D, 12.5 uA/um
 xmd   IREF  IREF  VSS   VSS  sg13_lv_nmos  w=4u     l=0.5u  ng=2
-* follower F, 1.25 uA/um: V_cl = Vgs(D) - Vgs(F)
+* follower F, a tenth of D's density
 xmvf  mpd   IREF  scl   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
-* R_cl, 3.1 kohm: I_cl = I_R at tt
+* R_cl, 3.1 kohm: I_cl = 49 uA at tt
 xrcl  scl   VSS   VSS   rppd                w=1u     l=11.8u
 * PMOS diode, I_cl
 xmpd  mpd   mpd   VDD   VDD  sg13_lv_pmos  w=40u    l=0.5u  ng=4
+* V_cl rises with temperature: I_cl is 0.88 of 50 uA x 260 / rsh_rppd at
+* ss_cold, 1.0 at tt, above I_head at every hot corner.
 
-*---- I_R: clamp and servo in series into VBN ---------------------------------
+*---- I_R: clamp and servo in series ------------------------------------------
 * clamp, copy of I_cl
 xmpc  pc    mpd   VDD   VDD  sg13_lv_pmos  w=40u    l=0.5u  ng=4
 * servo device, gate from the OTA
@@ -36,7 +39,7 @@ xmps  dn    vs    pc    VDD  sg13_lv_pmos  w=40u    l=0.5u  ng=4
 * unit copy, at n1 through its cascode
 xmh   yh    VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 xmhc  hh    gb    yh    VSS  sg13_lv_nmos  w=140u   l=0.5u  ng=14
-* load replica RH, 28 kohm
+* load replica RH, 28 kohm: 0.42 V on the loads where it binds
 xrh   VDD   hh    VSS   rppd                w=1u     l=108u
 * target Y = VDD - 0.8 (VDD - S), 0.44 Mohm, 2 uA into S
 xra   VDD   yy    VSS   rhigh               w=0.5u   l=120u
@@ -47,22 +50,26 @@ xmob  vs    hh    ot    VDD  sg13_lv_pmos  w=20u    l=0.5u  ng=2
 * NMOS mirror
 xmoc  oa    oa    VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 xmod  vs    oa    VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-* tail, I_cl / 4
-xmot  ot    mpd   VDD   VDD  sg13_lv_pmos  w=2.5u    l=0.5u  ng=1
-* compensation, 3 pF, to VSS: vs starts low
+* tail, I_cl / 16
+xmot  ot    mpd   VDD   VDD  sg13_lv_pmos  w=2.5u   l=0.5u  ng=1
+* compensation, 3 pF to VSS: vs starts low
 xccs  vs    VSS   cap_cmim                  w=45u    l=45u
-* start-up pull-down, {msu}
-xmsu  vs    IREF  VSS   VSS  sg13_lv_nmos  w=0.3u  l=10u ng=1
+* start-up pull-down, 0.2 uA
+xmsu  vs    IREF  VSS   VSS  sg13_lv_nmos  w=0.3u   l=10u   ng=1
+* With I_R zero, hh and Y both sit at VDD and the OTA has no Vsg: CCS and
+* MSU hold MPS on until the bias runs.
 
 *---- VBN: tail unit at I_R/2 at the tail's Vds -------------------------------
 * tail replica, 2 units, drain n1
 xmn1  n1    VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
-* cascode, 1/7 unit density: n1 at the tail's Vds
+* cascode, 1/6 unit density: n1 at the tail's Vds
 xmn2  dn    gb    n1    VSS  sg13_lv_nmos  w=240u   l=0.5u  ng=24
-* level shift dn - VBN: room for MN2
+* level shift, 0.1 V: room for MN2
 xrvb  dn    VBN   VSS   rhigh               w=0.5u   l=108u
-xmvb  VBN   VBN   VSS   VSS  sg13_lv_nmos  w=0.5u   l=4u  ng=1
-xcvb  dn    VBN   cap_cmim                  w=26u   l=26u
+* its sink, 0.3 uA
+xmvb  VBN   VBN   VSS   VSS  sg13_lv_nmos  w=0.5u   l=4u    ng=1
+* bypass, 1 pF: the servo's loop sees no RVB pole
+xcvb  dn    VBN   cap_cmim                  w=26u    l=26u
 * start-up, off in operation
 xmst  VDD   VBN   gb    VSS  sg13_lv_nmos  w=1u     l=2u    ng=1
 
@@ -111,23 +118,24 @@ xr4   s4    n3    VSS   rppd                w=1u     l=2u
 xmp1  p1    VBP   VDD   VDD  sg13_lv_pmos  w=20u    l=0.5u  ng=2
 * bleed cascode replica; 3.8 um matches the 10 um fingers' Vgs
 xmp2  dq    VBPC  p1    VDD  sg13_lv_pmos  w=3.8u   l=0.13u ng=1
-* level shift VBP - dq: room for MP2
+* level shift, 0.1 V: room for MP2
 xrq   VBP   dq    VSS   rhigh               w=0.5u   l=108u
-xmpv  VBP   VBP   VDD   VDD  sg13_lv_pmos  w=0.5u   l=4u  ng=1
+* its source, a small PMOS diode
+xmpv  VBP   VBP   VDD   VDD  sg13_lv_pmos  w=0.5u   l=4u    ng=1
 
 *---- VBPC: bleed cascode gate ------------------------------------------------
 * diode: VDD - VBPC = bleed cascode Vgs + bleed Vsd
 xmc   VBPC  VBPC  VDD   VDD  sg13_lv_pmos  w=0.37u  l=0.13u ng=1
-* sink, 25 uA in weak inversion: VBPC is 0.15 V at ss_hot
-xmn5  VBPC  vw    VSS   VSS  sg13_lv_nmos  w=160u  l=1u    ng=16
+* sink, 25 uA in weak inversion: VBPC is 0.13 V at ss_hot_rlow
+xmn5  VBPC  vw    VSS   VSS  sg13_lv_nmos  w=160u   l=1u    ng=16
 * its diode, 6.25 uA
-xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u   l=1u    ng=4
+xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
 
 *---- VLO: S + Vgs of a switch finger -----------------------------------------
 * S follower cascode, 8 units
 xmfc  f1    VBNC  VDD   VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
 * S follower, 3 pair fingers at 15 uA each; S knob: 1, 2, 3 fingers
-* put S at T + 40, 70, 85 mV
+* put S at T + 40, 70, 85 mV; 3 keeps the pair's Vds at the lowest X
 xmf   f1    VBNC  s1    VSS  sg13_lv_nmos  w=15u    l=0.13u ng=3
 * S sink, 3 units
 xmn7  s1    VBN   VSS   VSS  sg13_lv_nmos  w=30u    l=0.5u  ng=3

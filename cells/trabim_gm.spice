@@ -26,7 +26,7 @@ xmt1  SP    VBN   VSS   VSS  sg13_lv_nmos  w=600u  l=0.5u   ng=60
 xmt2  SN    VBN   VSS   VSS  sg13_lv_nmos  w=600u  l=0.5u   ng=60
 
 *---- degeneration ------------------------------------------------------------
-* about 34 ohm; l is RDL of layout/trabim_core.py (14.85 ohm/um + 4.0)
+* about 36.7 ohm; l is RDL of layout/trabim_core.py (14.85 ohm/um + 4.0)
 xrdeg SP    SN    VSS   rppd                w=17.5u l=2.2u
 
 .ends trabim_gm

@@ -5,7 +5,7 @@
 .subckt trabim_load OP ON VDD VSS
 
 *---- loads -------------------------------------------------------------------
-* about 640 ohm: 0.34 V at 0.53 mA
+* about 780 ohm: 0.42 V at 0.53 mA
 xrlp  VDD   OP    VSS   rppd      w=4u   l=11.8u
 xrln  VDD   ON    VSS   rppd      w=4u   l=11.8u
 
