@@ -9,7 +9,7 @@
 * measured gate swing) X and the on switch's margin. Vdsat is PSP's vdss.
 * Device probes name schematic instances.
 * tail_ratio_err_pct  tail current over 30 I_R, less 1, in %; I_R is MPS's
-*                     current into VBN
+*                     current into the tail reference (dn)
 * iref_ratio          I_R over 50 uA x 260 / rsh_rppd (the trial's ideal)
 * off_*_mv            a replica's Vds less the tail's
 * pair_vds_xmin_v     the pair's Vds at the lowest X (dr4 as revised)
@@ -110,7 +110,7 @@ print pair_vds_xmin_v
 print bleed_margin_v casc_margin_v x_cross_v op_dc_v vlo_v vrf_v
 
 *---- tail against its reference (DR6, RC1, RC8, RC9) -------------------------
-* I_R, the current of MPS into VBN, feeds MN1 (2 units); the tail is 60
+* I_R, the current of MPS into dn, feeds MN1 (2 units); the tail is 60
 * units, so its ideal is 30 I_R. I_cl is the clamp's own current (MPD).
 let iref_a             = abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[ids])
 let imvb_ua            = abs(@n.xdut.xbias.xmvb.nsg13_lv_nmos[ids])*1e6

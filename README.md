@@ -4,14 +4,17 @@ Trabim is product IP: a 2.4 GHz current-bleeding double-balanced Gilbert-cell do
 the receiver of a low-IF radio on IHP SG13G2, in sg13_lv MOS from a 1.2 V supply (1.08 to 1.32 V, -40 to
 85 C). RF 2.44 GHz from a 100 ohm differential source, LO 2.42 GHz (0.8 Vpp a side through 50 ohm), IF
 20 MHz into 1 pF || 10 kohm. PMOS bleed sources inject 65% of the transconductor current into the quad's
-source nodes, so the switches and the rppd loads carry only the rest.
+source nodes, so the switches and the rppd loads carry only the rest. The tails run at their knee, and the
+bias makes their current follow the rppd resistors' corner, so the loads' drop holds from corner to
+corner.
 
 State: every part of the specification is built. The whole circuit is in transistors; its core
 (transconductor, bleed sources and quad) is drawn by script, DRC and LVS clean, and every row is simulated on
-the extracted core; the real-number model takes its parameters from block benches at each corner. It meets
-conversion gain, P1dB, power, LO rejection and the model's gain match at every corner; the IIP3 is short of
--8 dBm at four corners, the two cold ones and the hot 1.08 V ones with high-resistance loads
-(`signoff/pending`). The datasheet is `doc/datasheet.md`.
+the extracted core; the real-number model takes its parameters from block benches at each corner. Every row
+of the specification is met at every corner, the IIP3 with at least 0.5 dB to spare; the worst IIP3 plus
+the least gain over the seven corners, the frontier figure, is 3.05 dB (1.27 dB before the revision after
+the corners). `signoff/pending` holds only two of the plan's targets for the X node. The datasheet is
+`doc/datasheet.md`.
 
 ## Block diagram
 
@@ -28,10 +31,10 @@ conversion gain, P1dB, power, LO rejection and the model's gain match at every c
  OP,ON -> [ trabim_ifbuf: cap_cmim coupling, rhigh to VDD, NMOS followers, NMOS sinks ] -> IFP,IFN
 ```
 
-The drawn core, `layout/trabim_core.py` (151 x 91 um): the RF coupling caps left and right, the tails
-in two matched rows at the bottom under Rdeg, the pair above them in one interdigitated row with dummies,
-the quad in two common-centroid rows (ABBA over BAAB), the LO coupling caps and their rhigh beside it,
-and the bleed sources and their cascodes in one n-well at the top.
+The drawn core, `layout/trabim_core.py` (151 x 93 um): the RF coupling caps left and right, the tails
+in two matched rows at the bottom under Rdeg (its value set by its length), the pair above them in one
+interdigitated row with dummies, the quad in two common-centroid rows (ABBA over BAAB), the LO coupling
+caps and their rhigh beside it, and the bleed sources and their cascodes in one n-well at the top.
 
 ![trabim_core layout](doc/trabim_core_layout.png)
 
@@ -40,7 +43,7 @@ IFP IFN), which ties the quad's gate-bias ends VLOP/VLON to VLO.
 
 ## Results
 
-All figures are from the sign-off run `make test` after the two-tone bench's correction (design notes, note 41): `signoff run` on
+All figures are from the sign-off run of the revision after the corners, `make test`: `signoff run` on
 `signoff/trabim_core.toml` and `signoff/trabim.toml`, the latter's build/signoff/trabim/spec/values.csv.
 Every figure is **extracted** in the sense the specification asks for: the drawn core (transconductor,
 bleed sources, quad, with their coupling caps and bias resistors) is simulated from its layout (Magic,
@@ -51,33 +54,38 @@ worst- and best-case passives). The table gives each row at each corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs | state |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion gain, dB | 10 to 17 | 12.39 | 11.95 | 14.13 | 12.72 | 10.84 | 11.67 | 10.31 | met |
-| input P1dB on transistors, dBm | at least -20 | -17.10 | -18.15 | -18.47 | -17.48 | -17.11 | -17.84 | -16.82 | met |
-| two-tone IIP3 on transistors, dBm | at least -8 | -7.89 | -8.65 | -9.04 | -8.27 | -7.86 | -8.36 | -7.62 | short at four corners |
-| IM3 slope, dB/dB | 2.7 to 3.3 | 2.97 | 3.00 | 3.00 | 2.97 | 2.97 | 3.00 | 2.97 | met |
-| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | 60.45 | - | - | - | - | - | - | met |
-| supply power, reference included, mW | at most 9 | 5.42 | - | - | - | - | - | - | met |
-| DSB noise figure, an estimate (stretch), dB | at most 12 | 6.25 | 6.97 | 4.99 | 5.38 | 7.02 | 7.18 | 7.41 | met, as an estimate |
-| core transconductance (trabim_core.toml), mS | at least 13.6 | 15.10 | 14.20 | 16.67 | 16.39 | 14.37 | 13.91 | 14.07 | met |
-| IIP3 from the model, dBm | at least -8 | -7.91 | -8.67 | -9.06 | -8.30 | -7.87 | -8.37 | -7.64 | short at four corners |
-| input P1dB from the model, dBm | at least -20 | -18.58 | -18.26 | -19.35 | -19.28 | -18.11 | -18.05 | -17.86 | met |
-| model's gain less the transistors', dB | at most 1 | 0.002 | 0.002 | 0.002 | 0.004 | 0.001 | 0.001 | 0.002 | met |
+| conversion gain, dB | 10 to 17 | 12.16 | 11.19 | 12.75 | 12.68 | 11.03 | 10.84 | 10.54 | met |
+| input P1dB on transistors, dBm | at least -20 | -15.58 | -17.05 | -16.80 | -15.78 | -16.82 | -17.00 | -16.45 | met |
+| two-tone IIP3 on transistors, dBm | at least -8 | -6.32 | -7.18 | -7.49 | -6.68 | -7.10 | -7.17 | -6.93 | met |
+| IM3 slope, dB/dB | 2.7 to 3.3 | 2.99 | 3.04 | 3.00 | 2.98 | 3.03 | 3.03 | 3.01 | met |
+| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | 58.55 | - | - | - | - | - | - | met |
+| supply power, reference included, mW | at most 9 | 5.61 | - | - | - | - | - | - | met |
+| DSB noise figure, an estimate (stretch), dB | at most 12 | 7.41 | 8.47 | 6.65 | 6.39 | 7.90 | 8.70 | 8.26 | met, as an estimate |
+| core transconductance (trabim_core.toml), mS | 9.8; 11.7 with low loads | 12.49 | 10.97 | 11.93 | 13.72 | 12.58 | 10.79 | 12.43 | met |
+| IIP3 from the model, dBm | at least -8 | -6.33 | -7.19 | -7.49 | -6.69 | -7.11 | -7.17 | -6.94 | met |
+| input P1dB from the model, dBm | at least -20 | -16.93 | -16.97 | -18.40 | -17.64 | -16.72 | -16.93 | -16.55 | met |
+| model's gain less the transistors', dB | at most 1 | 0.003 | 0.010 | 0.008 | 0.000 | 0.007 | 0.006 | 0.002 | met |
 
-The datasheet, `doc/datasheet.md`, gives these rows with the curves (compression and gain against LO
-amplitude from the model, the bleed sweep) and the known limitations. The drawn core itself
-(signoff/trabim_core.toml): the kit's DRC with no error, LVS matched, area 13,700
-um2 (151 x 91 um), 767 fF of extracted wiring; the project's own count of LU.b and of the wide-metal
-spacing rules, 0 and 0; the layout fault caught by LVS. The two-tone IIP3 on the extracted core at tt
-has its own record, `doc/records/iip3_extracted.md` (`make iip3-extracted`).
+The frontier figure, worst IIP3 plus least gain, is -7.49 dBm (ss_cold) plus 10.54 dB (ff_hot_bcs),
+3.05 dB, against the 2.0 dB that -8 dBm and 10 dB need together and the plan's 3.0 dB target. The
+revision's levers and their yields (tails at their knee, the tail current following 1/R_rppd through a
+clamp and a load-replica servo, degeneration last) are in `doc/design-notes.md`, section 6, and the
+datasheet's section 5. The datasheet, `doc/datasheet.md`, gives these rows with the operating point, the
+curves (compression and gain against LO amplitude from the model, the bleed sweep) and the known
+limitations. The drawn core itself (signoff/trabim_core.toml): the kit's DRC with no error, LVS matched,
+area 14,108 um2 (151 x 93 um), 778 fF of extracted wiring; the project's own count of LU.b and of the
+wide-metal spacing rules, 0 and 0; the layout fault caught by LVS. The two-tone IIP3 on the extracted
+core at tt has its own record, `doc/records/iip3_extracted.md` (`make iip3-extracted`).
 
 The transistors' P1dB comes from bench compression (one tone stepped by 2 dB from -40 dBm, LO running),
 their IIP3 from bench twotone (2.44 and 2.45 GHz, intercept at -34 dBm, slope between -34 and -28 dBm,
 three tone phases a level and a run with the tones off, so that the IF buffer's settling cancels).
 The locked iip3 and p1db rows are the model's (bench model: block benches at the corner, then
 `model/trabim_model.sv` under Verilator); the model's self-test runs under Icarus and Verilator in
-`make test`. The review table with the runs behind each finding is
-`doc/design_review.rst`; the design failures met on the way and each lever's yield are in
-`doc/design-notes.md`.
+`make test`. The bias's servo has its own bench, servo (start-up from a ramp, a zero and an off state,
+and its return ratio by double injection), beside the older bias loop's bench startup. The review table
+with the runs behind each finding is `doc/design_review.rst`; the design failures met on the way and
+each lever's yield are in `doc/design-notes.md`.
 
 ## Tools it needs
 
@@ -105,14 +113,15 @@ Other targets: `make gds` (the layout alone), `make layout-png` (the picture abo
 each written to `doc/records/` with its command: `make iip3-extracted` (bench twotone on the extracted
 core at tt), `make model-sweeps` (the model's compression and gain against LO amplitude at every corner),
 `make bleed-sweep` (bleed 0 to 70 % at 1.08 V); `make plots` draws the datasheet's curves from them, and
-`make crossings` runs the crossed corners.
+`make crossings` runs the crossed corners (its last run is run X of `doc/design_review.rst`).
 
 ## Repository
 
 - `cells/` one subcircuit a file: trabim_bias, trabim_gm, trabim_bleed, trabim_quad, trabim_core (gm +
   bleed + quad), trabim_load, trabim_ifbuf and the top trabim; each device carries the reason for its size.
 - `benches/` plain ngspice decks: conversion, compression, twotone, lo_feedthrough, power, noise, and the
-  review's oppoint, gm, gainloss, ifbuf and startup (the bias loop); `lo_source.spice` (the
+  review's oppoint, gm, gainloss, ifbuf, startup (the bias loop) and servo (the reference's servo, run by
+  `servo.py`, which breaks the loop at MPS's gate in the corner's netlist); `lo_source.spice` (the
   specification's LO) and `trabim_open.spice` (the top with VLOP/VLON brought out, for block benches);
   `layout_rules.py` (LU.b and the wide-metal spacing counted on the GDS), `model.py` (the model's command
   bench), and the record scripts `record_iip3.py`, `model_sweeps.py` and `bleed_sweep.py`.

@@ -9,8 +9,8 @@ Trabim converts a 2.44 GHz RF signal from the receiver's LNA to a 20 MHz low IF 
 degenerated NMOS pair drives a four-switch quad; cascoded PMOS bleed sources inject 65 % of the pair's
 current into the quad's source nodes, so the switches and the rppd loads carry only 35 % of it, which
 leaves room for the load's drop at 1.08 V and eases commutation. Source followers buffer the IF into its
-load. A 50 uA reference biases every block through one self-biased reference with a start-up branch.
-There is no trim.
+load. From a 50 uA reference the bias sets the tails at their knee and a tail current that follows the
+rppd resistors' corner, so the loads' drop holds from corner to corner (section 6). There is no trim.
 
 The blocks, one subcircuit a file in `cells/`, are shown below; the transconductor, bleed sources and quad
 (trabim_core, with their coupling caps and bias resistors) are drawn by `layout/trabim_core.py`, DRC and
@@ -23,7 +23,7 @@ LVS clean, and every figure of section 4 comes from the extracted core.
  OP,ON -> trabim_ifbuf (coupled NMOS followers, sinks) -> IFP,IFN
 ```
 
-The drawn core is 151 x 91 um (13,700 um2), with 767 fF of extracted wiring:
+The drawn core is 151 x 93 um (14,108 um2), with 778 fF of extracted wiring:
 
 ![trabim_core layout](trabim_core_layout.png)
 
@@ -56,46 +56,100 @@ The specification's conditions, and the corners at which every row is judged, ar
 
 ## 4. Results over corners
 
-The table gives each row of the specification at each corner, from the sign-off run `make test`
-(`signoff run signoff/trabim.toml`, build/signoff/trabim/spec/values.csv), with the core extracted from
-its layout and the bias, loads and buffer as schematic. "Model" marks the rows that the specification
-takes from the real-number model, whose parameters the bench `model` measures at the same corner;
-"extracted" marks the rows on the transistors.
+The table gives each row of the specification at each corner, from the sign-off run of the revision
+after the corners (`make test`: `signoff run signoff/trabim.toml`, build/signoff/trabim/spec/values.csv),
+with the core extracted from its layout and the bias, loads and buffer as schematic. "Model" marks the
+rows that the specification takes from the real-number model, whose parameters the bench `model`
+measures at the same corner; "extracted" marks the rows on the transistors.
 
 | row | limit | source | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs | state |
 |---|---|---|---|---|---|---|---|---|---|---|
-| conversion gain, dB | 10 to 17 | extracted | 12.39 | 11.95 | 14.13 | 12.72 | 10.84 | 11.67 | 10.31 | met |
-| IIP3, dBm | at least -8 | model | -7.91 | -8.67 | -9.06 | -8.30 | -7.87 | -8.37 | -7.64 | short at four corners |
-| input P1dB, dBm | at least -20 | model | -18.58 | -18.26 | -19.35 | -19.28 | -18.11 | -18.05 | -17.86 | met |
-| model's gain less the transistors', dB | at most 1 | model | 0.002 | 0.002 | 0.002 | 0.004 | 0.001 | 0.001 | 0.002 | met |
-| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | extracted | 60.45 | - | - | - | - | - | - | met |
-| supply power, reference included, mW | at most 9 | extracted | 5.42 | - | - | - | - | - | - | met |
-| DSB noise figure, an estimate, dB | at most 12 (stretch) | extracted | 6.25 | 6.97 | 4.99 | 5.38 | 7.02 | 7.18 | 7.41 | met, as an estimate |
+| conversion gain, dB | 10 to 17 | extracted | 12.16 | 11.19 | 12.75 | 12.68 | 11.03 | 10.84 | 10.54 | met |
+| IIP3, dBm | at least -8 | model | -6.33 | -7.19 | -7.49 | -6.69 | -7.11 | -7.17 | -6.94 | met |
+| input P1dB, dBm | at least -20 | model | -16.93 | -16.97 | -18.40 | -17.64 | -16.72 | -16.93 | -16.55 | met |
+| model's gain less the transistors', dB | at most 1 | model | 0.003 | 0.010 | 0.008 | 0.000 | 0.007 | 0.006 | 0.002 | met |
+| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | extracted | 58.55 | - | - | - | - | - | - | met |
+| supply power, reference included, mW | at most 9 | extracted | 5.61 | - | - | - | - | - | - | met |
+| DSB noise figure, an estimate, dB | at most 12 (stretch) | extracted | 7.41 | 8.47 | 6.65 | 6.39 | 7.90 | 8.70 | 8.26 | met, as an estimate |
 
 The transistors' own figures stand beside the model's in the same run, for the rows that the model
-carries:
+carries, with the drawn core's transconductance (signoff/trabim_core.toml, one bound a resistor corner):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| two-tone IIP3 on transistors, dBm | -7.89 | -8.65 | -9.04 | -8.27 | -7.86 | -8.36 | -7.62 |
-| IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.97 | 3.00 | 3.00 | 2.97 | 2.97 | 3.00 | 2.97 |
-| input P1dB on transistors, dBm | -17.10 | -18.15 | -18.47 | -17.48 | -17.11 | -17.84 | -16.82 |
-| core transconductance, mS (at least 13.6) | 15.10 | 14.20 | 16.67 | 16.39 | 14.37 | 13.91 | 14.07 |
+| two-tone IIP3 on transistors, dBm | -6.32 | -7.18 | -7.49 | -6.68 | -7.10 | -7.17 | -6.93 |
+| IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.99 | 3.04 | 3.00 | 2.98 | 3.03 | 3.03 | 3.01 |
+| input P1dB on transistors, dBm | -15.58 | -17.05 | -16.80 | -15.78 | -16.82 | -17.00 | -16.45 |
+| core transconductance, mS (at least 9.8; 11.7 with low loads) | 12.49 | 10.97 | 11.93 | 13.72 | 12.58 | 10.79 | 12.43 |
 
 The two-tone IIP3 on the extracted core at tt also has its own record, `doc/records/iip3_extracted.md`
-(`make iip3-extracted`): -7.89 dBm, slope 2.97 dB/dB. The bench runs each tone level three times with
-the tones' phases turned by 120 degrees, and once with the tones off, so that the IF buffer's slow
-settling cancels out of the products (design notes, note 41); a single run from a 5 ns start read -7.67
-dBm at tt and -9.05 at ff_hot_bcs.
+(`make iip3-extracted`). The bench runs each tone level three times with the tones' phases turned by 120
+degrees, and once with the tones off, so that the IF buffer's slow settling cancels out of the products
+(design notes, note 41).
 
-## 5. Noise figure
+## 5. Linearity
+
+Every corner's two-tone IIP3 lies between -6.3 and -7.5 dBm, at least 0.5 dB above the specification's
+-8 dBm, with the gain between 10.5 and 12.8 dB (section 4). Three things set it: the pair's cubic, which
+the degeneration (36.7 ohm, gm Rdeg / 2 of about 0.35) holds down; the quad's commutation of a signal
+current that is large against the switches' 0.42 to 0.58 mA a pair, which the loads' DC drop sets at a
+given gain; and, at the hot 1.08 V corners, the on switch's headroom at the LO peaks, about 1.2 dB of IIP3
+for each 10 % of tail current (design notes, note 45). The worst intercept plus the least gain over the
+seven corners is 3.05 dB, against the 2.0 dB that the specification's -8 dBm and 10 dB need together; it
+was 1.27 dB before the revision after the corners. The levers that brought it, in the design notes'
+order (section 6 of the notes; E exploration runs, S this sign-off):
+
+| step | least gain, dB | worst IIP3, dBm | frontier, dB |
+|---|---|---|---|
+| before the revision (its sign-off run) | 10.31 ff_hot_bcs | -9.04 ss_cold | 1.27 |
+| tails at their knee, 20 % longer loads, fixed 50 uA (E) | 11.84 ff_hot_bcs | -11.02 ff_hot_wcs | 0.82 |
+| and the tail current following 1/R_rppd, clamped (E) | 12.06 ff_hot_bcs | -9.05 ss_cold | 3.02 |
+| and degeneration from 11.4 to 36.7 ohm (S) | 10.54 ff_hot_bcs | -7.49 ss_cold | 3.05 |
+
+The transistors' input 1 dB point is -15.6 to -17.1 dBm, the model's -16.6 to -18.4 dBm (the model
+clips at the switch current and compresses earlier at tt and the cold corners, section 9). At ss_cold the IIP3 moves by 0.2 dB
+over -7 to +14 % of tail current (-7.63 to -7.40 dBm, E): the clamp that holds the cold corners under the
+trial's current costs 0.07 dB there.
+
+## 6. Operating point
+
+The bias (`cells/trabim_bias.spice`) makes the tail reference I_R = min(I_cl, I_head) from the 50 uA at
+IREF. I_cl is a Vgs difference across an rppd resistor; I_head is the current that a servo sets so that
+a replica of the loads, carrying one tail unit's copy, drops 0.8 (VDD - S), S the replica of the quad's
+source level. Both follow 1/R_rppd, so the loads' drop holds over the resistor corner: 0.36 to 0.42 V at
+crossing over the seven corners (0.30 to 0.39 V before the revision). The servo binds at the hot 1.08 V
+corners, the clamp at tt and the cold ones. The figures are bench `oppoint`'s at crossing (both LO
+phases at VLO), from the same sign-off run:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
+|---|---|---|---|---|---|---|---|
+| I_R, uA | 50.0 | 44.4 | 40.1 | 50.7 | 53.2 | 44.5 | 53.3 |
+| I_R over 50 uA x 260 / rsh_rppd | 1.00 | 0.98 | 0.88 | 0.91 | 0.96 | 0.98 | 0.96 |
+| binding limb | clamp | servo | clamp | clamp | servo | servo | servo |
+| tail current from 30 I_R, % | +0.2 | +0.3 | -2.3 | -0.0 | +0.4 | +2.2 | +2.2 |
+| tail Vds less its Vdsat, mV | +5 | -0 | +3 | +11 | -3 | +7 | +4 |
+| bleed share b_eff | 0.644 | 0.637 | 0.636 | 0.651 | 0.637 | 0.643 | 0.643 |
+| loads' drop, V | 0.418 | 0.420 | 0.364 | 0.372 | 0.414 | 0.422 | 0.416 |
+| on switch's Vds less Vdsat at the LO peak, mV | 243 | 95 | 244 | 453 | 91 | 73 | 89 |
+
+The stack at ss_hot, from the ground up: tail 0.159 V, pair at the lowest X 0.192 V, X ripple over an LO
+cycle 0.026 V, on switch at the highest X 0.282 V, loads 0.420 V, in all 1.08 V. Every bias device held
+saturated keeps at least 10 mV over PSP's vdss (MN5 at ss_hot_rlow); the replicas at the tail's knee
+and the diodes stand apart (design notes 47 and 48). The servo starts from a supply ramp and from zero
+and off states within 1e-4 % at 20 us, with a phase margin of 84 to 103 degrees (bench servo); the older
+bias loop's return ratio is at most 0.071 (bench startup). Supply power at tt is 5.61 mW, the reference
+included.
+
+## 7. Noise figure
 
 The noise figure is an estimate, not a measurement of a noisy transient: bench `noise` runs .noise on the
 RF side at 2.44 GHz and on the loads and buffer at 20 MHz, with the switches held at crossing and fully
-steered, and weights the two states by the LO's wave. It reads 4.99 dB (ss_cold) to 7.41 dB (ff_hot_bcs)
-double-sideband, against the specification's stretch bound of 12 dB (run `make test`).
+steered, and weights the two states by the LO's wave. It reads 6.39 dB (ff_cold) to 8.70 dB (ff_hot_wcs)
+double-sideband, against the specification's stretch bound of 12 dB (run `make test`); at tt it is 1.2 dB
+above the design before the revision after the corners, which had 11.4 ohm of degeneration where this one
+has 36.7.
 
-## 6. Curves
+## 8. Curves
 
 The compression curve of the model at every corner, from `make model-sweeps` (parameters from block
 benches on the extracted core, `doc/records/model_sweeps.md`):
@@ -115,7 +169,7 @@ the LO peak:
 
 The plots are drawn by `doc/plots.py` (`make plots`) from the records' CSV files.
 
-## 7. The model
+## 9. The model
 
 `model/trabim_model.sv` is real-number SystemVerilog stepped at 1 ps, for chip simulations; it runs under
 Icarus Verilog and Verilator, and `make model-test` runs its self-checking bench under both. In the order
@@ -125,21 +179,20 @@ rl || cl per side; the limit x/(1 + |x/V_lim|^p)^(1/p); the buffer a_buf; the su
 parameters come from bench `model` at each corner (`model_params.txt` in its run folder): a3 from the
 transistors' two-tone run, the DC fit printed beside it; c from the core's IF current in the running
 mixer; V_lim and p fitted to the transistors' compression with a3 and the clip active. At every corner the
-fit leaves V_lim at its bound: a3 and the clip alone compress the model before the transistors, so the
-model's P1dB is 0.1 to 1.8 dB under the transistors' (design notes, note 37). The model's conversion runs
-400 to 600 times faster than the transistors' (bench model at tt, run_time_ratio 0.0024 and 0.0017 in
-two runs; the ratio moves with the machine's load).
+fit leaves V_lim at its bound: a3 and the clip alone compress the model, whose P1dB lies within 0.1 dB of
+the transistors' at the hot corners and 1.3 to 1.9 dB under them at tt and the cold ones (design notes,
+note 37). The model's conversion ran 400 to 600 times faster than the transistors' (bench model at tt
+before the revision, run_time_ratio 0.0024 and 0.0017 in two runs; the ratio moves with the machine's
+load).
 
-## 8. Known limitations
+## 10. Known limitations
 
-- The IIP3 is short of -8 dBm at four corners: ss_cold (-9.06 dBm from the model, -9.04 on transistors),
-  ss_hot (-8.67, -8.65), ff_hot_wcs (-8.37, -8.36) and ff_cold (-8.30, -8.27); the cold corners have the
-  largest a3 and gain, the hot ones high-resistance loads at 1.08 V. A trade common to all corners meets
-  the 10 dB gain floor at ff_hot_bcs first; a fourth attempt reached -8.33 dBm at ss_cold at the
-  floor (design notes 26, 31, 41 and 42). It stands on `signoff/pending`.
-- The quad-source node carries 385 to 412 fF after extraction (plan: 150 fF), its pole 6.5 to 7.6 GHz.
-- At the fast, hot, 1.08 V corners the bias reference's cascode MN2 is 57 mV into triode; the tail
-  current holds (bench startup).
+- The quad-source node carries 381 to 397 fF after extraction (plan: 150 fF), its pole 5.5 to 6.3 GHz;
+  half of its wiring would buy about 0.2 dB of gain at the least-gain corner (design notes, note 51).
+- The bias's PMOS side has thin room at ss_hot_rlow (85 C, 1.08 V, low resistors): the bleed sources
+  and the VBPC sink share 18 mV over PSP's vdss (+17 and +10 mV).
+- The tail current follows the reference within -2.3 to +2.2 %, and at the cold corners the clamp runs
+  9 to 12 % under 50 uA x 260 / rsh_rppd (section 6).
 - Only the core is drawn: the bias, loads and buffer are simulated as schematic, and their wiring is not
   in the figures.
-- The model's P1dB is pessimistic by 0.1 to 1.8 dB (section 7).
+- The model's P1dB is pessimistic by up to 1.9 dB at the cold corners (section 9).

@@ -452,3 +452,22 @@ conversion gain over the seven corners; the table gives each lever's yield in or
     servo's loop is open by design, so the bench reads its margin with I_head lowered to I_cl / 1.1 by a
     sink at the replica's bottom; raising I_cl instead took ff_cold to twice its current, a state the
     mixer never reaches (8 deg there).
+54. **The crossings on the new bias** (`make crossings`, run X of the review table, extracted core). The
+    corners issue's three crossings and two for the bias's limbs, 1.32 V at -40 C and 1.08 V at 27 C,
+    where the clamp and the servo meet. Every gain, IIP3 and start-up holds; the bench startup's clamp
+    step at tt_108 hands the tail to the servo (the step takes I_cl past I_head), which pulls it back
+    over microseconds: 72 % of the 3.8 % step stands above the final value first. That is the limbs'
+    crossing, not ringing (the servo's margin there is 98 deg); the row bias_step_overshoot is held at
+    the corners where the clamp binds.
+
+    | figure | ss_cold_bcs | tt_wcs | tt_bcs | ss_cold_132 | tt_108 |
+    |---|---|---|---|---|---|
+    | conversion gain, dB | 12.27 | 12.35 | 11.89 | 13.45 | 11.73 |
+    | two-tone IIP3, dBm | -7.48 | -6.30 | -6.38 | -7.07 | -6.92 |
+    | IM3 slope, dB/dB | 2.99 | 2.99 | 2.98 | 2.98 | 3.01 |
+    | I_R over 50 uA x 260 / rsh_rppd | 0.84 | 1.03 | 0.97 | 0.95 | 0.96 |
+    | loads' drop, V | 0.346 | 0.429 | 0.406 | 0.386 | 0.407 |
+    | tail current from 30 I_R, % | -2.1 | +0.1 | +0.3 | -1.4 | -0.2 |
+    | least bias margin held, mV | 31 | 58 | 55 | 57 | 38 |
+    | servo phase margin, deg | 100 | 98 | 99 | 99 | 98 |
+    | IF buffer gain | 0.924 | 0.928 | 0.926 | 0.935 | 0.922 |
