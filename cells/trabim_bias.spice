@@ -18,7 +18,7 @@
 *---- I_cl: V_cl across rppd --------------------------------------------------
 * IREF diode D, 12.5 uA/um
 xmd   IREF  IREF  VSS   VSS  sg13_lv_nmos  w=4u     l=0.5u  ng=2
-* follower F, a tenth of D's density
+* follower F, a fifth of D's density
 xmvf  mpd   IREF  scl   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
 * R_cl, 3.1 kohm: I_cl = 49 uA at tt
 xrcl  scl   VSS   VSS   rppd                w=1u     l=11.8u
@@ -54,7 +54,7 @@ xmod  vs    oa    VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 xmot  ot    mpd   VDD   VDD  sg13_lv_pmos  w=2.5u   l=0.5u  ng=1
 * compensation, 3 pF to VSS: vs starts low
 xccs  vs    VSS   cap_cmim                  w=45u    l=45u
-* start-up pull-down, 0.2 uA
+* start-up pull-down, under 0.4 uA
 xmsu  vs    IREF  VSS   VSS  sg13_lv_nmos  w=0.3u   l=10u   ng=1
 * With I_R zero, hh and Y both sit at VDD and the OTA has no Vsg: CCS and
 * MSU hold MPS on until the bias runs.

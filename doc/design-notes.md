@@ -375,39 +375,39 @@ conversion gain over the seven corners; the table gives each lever's yield in or
     tail's Vdsat: MB 4.2u/0.3u (GB 60 mV lower), MT 600u/0.5u; the tails run -3 to +11 mV from PSP's vdss
     (rc9_tail_knee, R). The replica MN1 follows the tail's Vds through MN2 at 240u (offsets -22 to +10 mV,
     rc9_off_mn1), so the tail current stays within -2.3 to +2.2 % of 30 I_R (dr6_tail_ratio) and the long
-    diode MK that made up for MN1's lower Vds is gone. X, VRF and VLO follow the tail down about 50 mV. With
-    the reference still a fixed 50 uA the freed drop went to 20 % longer loads, which put 0.477 V on the
-    high-resistor hot corners: -10.99 dBm at ss_hot and -11.02 at ff_hot_wcs (E), the plan's trial E3 on
-    the extracted core. The tail level's spread over the corners (14 mV) comes from MT's and MB's
+    diode MK that made up for MN1's lower Vds is gone. X, VRF and VLO follow the tail down about 50 mV.
+    With the reference still a fixed 50 uA the freed drop went to 20 % longer loads, which put 0.477 V on
+    the high-resistor hot corners: -10.99 dBm at ss_hot and -11.02 at ff_hot_wcs (E), the plan's trial E3
+    on the extracted core. The tail level's spread over the corners (14 mV) comes from MT's and MB's
     densities; a narrower MT (110 um) lowered it as much but spread it over 25 mV.
-45. **Lever 2, the load drop held over the resistor corner.** I_R = min(I_cl, I_head), through two PMOS
-    in series into the tail reference: MPC copies I_cl = V_cl / R_cl, V_cl = Vgs(MD) - Vgs(MVF), the Vgs
-    difference of IREF's diode and a follower at a tenth of its density across rppd; MPS is driven by an
+45. **Lever 2, the load drop held over the resistor corner.** I_R = min(I_cl, I_head), through two PMOS in
+    series into the tail reference: MPC copies I_cl = V_cl / R_cl, V_cl = Vgs(MD) - Vgs(MVF), the Vgs
+    difference of IREF's diode and a follower at a fifth of its density across rppd; MPS is driven by an
     OTA that holds the load replica RH, carrying one tail unit's copy, at 0.8 (VDD - S), S the X level's
     replica. Where the supply is short the servo binds and the loads take 0.40 to 0.42 V (0.31 to 0.39 V
-    before) at every hot 1.08 V corner; I_cl binds at tt, ss_cold and ff_cold. V_cl rises with
-    temperature (0.88 of the trial's 50 uA x 260 / rsh_rppd at ss_cold, 0.91 at ff_cold, 1.00 at tt,
-    rc8_iref_ratio R). Two flatter levels were tried as standalone decks and not taken: a PMOS Vgs less an
-    NMOS one held within 3 % over temperature, but follows the sf and fs corners one for one; a pair at
-    0.13 um held 0.96 at ss_cold, with an estimated 7 % of mismatch spread. The clamp's slope costs little: at ss_cold the IIP3
-    moves 0.2 dB over -7 to +14 % of current (note 52), while each +10 % at the hot corners costs 1.1 to
-    1.4 dB (E, schematic), which is the servo's to hold. Yield: frontier 0.82 to 3.02 dB (E).
-46. **The servo's first cut did not start and rang.** From a supply ramp the tail was 100 % low at
-    ss_cold and ff_cold and 5.8 % low at tt (bench servo, E): with I_R zero, RH carries nothing, hh sits
-    at VDD and so does Y (RA and RB pull S up), the OTA's PMOS pair has no Vsg, and the compensation cap,
-    tied to VDD, carried MPS's gate up with the ramp. And its phase margin was 18 to 30 deg at ss_hot,
-    ff_hot_wcs and ff_cold: 0.6 pF put the OTA's pole near 1 MHz and the crossing on VBN's pole. Fix: CCS
-    3 pF to VSS, a weak pull-down MSU (0.2 uA, an IREF copy) on the OTA's output, the OTA's tail at I_cl /
+    before) at every hot 1.08 V corner; I_cl binds at tt, ss_cold and ff_cold. V_cl rises with temperature
+    (0.88 of the trial's 50 uA x 260 / rsh_rppd at ss_cold, 0.91 at ff_cold, 1.00 at tt, rc8_iref_ratio
+    R). Two flatter levels were tried as standalone decks and not taken: a PMOS Vgs less an NMOS one held
+    within 3 % over temperature, but follows the sf and fs corners one for one; a pair at 0.13 um held
+    0.96 at ss_cold, with an estimated 7 % of mismatch spread. The clamp's slope costs little: at ss_cold
+    the IIP3 moves 0.2 dB over -7 to +14 % of current (note 52), while each +10 % at the hot corners costs
+    1.1 to 1.4 dB (E, schematic), which is the servo's to hold. Yield: frontier 0.82 to 3.02 dB (E).
+46. **The servo's first cut did not start and rang.** From a supply ramp the tail was 100 % low at ss_cold
+    and ff_cold and 5.8 % low at tt (bench servo, E): with I_R zero, RH carries nothing, hh sits at VDD
+    and so does Y (RA and RB pull S up), the OTA's PMOS pair has no Vsg, and the compensation cap, tied to
+    VDD, carried MPS's gate up with the ramp. And its phase margin was 18 to 30 deg at ss_hot, ff_hot_wcs
+    and ff_cold: 0.6 pF put the OTA's pole near 1 MHz and the crossing on VBN's pole. Fix: CCS 3 pF to
+    VSS, a weak pull-down MSU (an IREF copy, under 0.4 uA) on the OTA's output, the OTA's tail at I_cl /
     16 (3 uA): start-up error under 1e-4 % from a ramp, a zero state and an off state, phase margin 84 to
     103 deg (R).
 47. **The tail reference's cascode had no room at the fast hot corners.** MN2 sat 34 mV into triode at
     ff_hot_wcs: VBN is 0.25 V there, and MN1's drain at the tail's 0.16 V leaves it 0.09 V. Fix: MN2's
-    drain at dn, 0.1 V above VBN through RVB (rhigh) with a small diode MVB (0.34 uA) below VBN. RVB put
-    a pole at 76 kHz into the servo's loop (phase margin -53 deg at ff_cold, E) until CVB (1 pF) bypassed
+    drain at dn, 0.1 V above VBN through RVB (rhigh) with a small diode MVB (0.34 uA) below VBN. RVB put a
+    pole at 76 kHz into the servo's loop (phase margin -53 deg at ff_cold, E) until CVB (1 pF) bypassed
     it.
 48. **The bleed reference's PMOS pair had a 7 mV window at ff_hot.** MP2, the replica cascode, sits at
-    Vgs(MP1) - Vsd(MP1) by the wide-swing connection; at ff_hot MP1's Vgs is 0.46 V against PSP's vdss
-    of 0.21 V for MP1 and 0.24 V for MP2: the two together had 7 mV (MP2 -29 mV). A wider MP2 with its gate
+    Vgs(MP1) - Vsd(MP1) by the wide-swing connection; at ff_hot MP1's Vgs is 0.46 V against PSP's vdss of
+    0.21 V for MP1 and 0.24 V for MP2: the two together had 7 mV (MP2 -29 mV). A wider MP2 with its gate
     offset moved the window (its Vsg and vdss fall together in moderate inversion) and broke b_eff (0.60
     to 0.64). Fix: MP2's drain at dq, 0.1 V below VBP through RQ, with a small PMOS diode MPV at VBP, the
     NMOS side's trick: MP2 +39 mV at ff_hot_bcs, b_eff 0.636 to 0.651 (R). At ss_hot_rlow the bleed source
@@ -417,48 +417,48 @@ conversion gain over the seven corners; the table gives each lever's yield in or
     current is within exp(-Vds/VT) of saturation, under 1 %). dr7_bias_margin is now a gating row: +10 mV
     (MN5, ss_hot_rlow) to +57 mV (R).
 49. **Lever 3, degeneration last.** Rdeg keeps its 17.5 um width, so every pair strap lands on both ends,
-    and takes its value from its length (RDL in the layout script: 14.85 ohm an um plus 4 ohm of
-    contacts; SN's end gained two straps so that each end has four); narrowing it to 5.9 um split SP and
-    SN in LVS. 34 ohm read 10.68 dB at ff_hot_bcs and -7.62 dBm at ss_cold (E); 36.7 ohm (RDL 2.2 um)
-    reads 10.54 dB and -7.49 dBm (R): every corner's IIP3 is -6.32 to -7.49 dBm, the gain 10.54 to 12.75
-    dB, the transistor P1dB -15.58 to -17.05 dBm (R). The drawn core grew to 151 x 93 um. Yield: frontier
-    3.02 to 3.05 dB; the gain spread over the corners narrowed from 3.8 to 2.2 dB.
-50. **Review rows that followed the stack (RC6, RC9).** core_gm (13.6 mS) failed by construction:
-    the tail current now follows 1/R, so a1 is least where the loads are high (10.79 mS at ff_hot_wcs)
-    while 10 dB needs most where they are low (11.69 mS at ff_hot_bcs). Its rule, what 10 dB needs at
-    the weakest corner, now gives one bound a resistor corner: 9.8 mS for typical and worst-case loads,
-    11.7 mS for best-case ones (signoff/trabim_core.toml, derivation beside the rows); the gm bench holds
-    OP/ON at the loads' drop, read on its second copy of the mixer. dr4_x_min became the pair's Vds at
-    the lowest X, at least 0.172 V: it read 0.169 V at ff_hot_bcs until S rose 14 mV (MF 3 fingers), now
-    0.183 to 0.197 V. Bench startup's IREF step no longer moved the tail (IREF reaches I_cl only through
-    Vgs(MD), 1 % for 5 %): the step is now 2.5 uA more through MVF.
-51. **Lever 4, measured and not taken.** Both on an intermediate design (E: Rdeg 40 ohm by the
-    netlist's width, RH 103 um). A MIM shunt of 120 fF at each switch gate with the coupling at 12 um
-    (the LO at the gates following the capacitor corner): +0.09 dB at ff_hot_bcs, -0.01 dB at ss_cold.
-    Half the X nodes' wiring capacitance (34 fF a node, Magic's values halved in the netlist): +0.21 dB
-    at ff_hot_bcs, -0.04 dB at ss_cold, +0.17 dB of frontier; it would need the quad and pair strips
-    redrawn. With the targets met by the first three levers, neither was taken.
-52. **ss_cold and the current (RC1, RC8).** Twotone at ss_cold on the final circuit with R_cl scaled
-    (E): I_R 37.2, 40.1 (as built), 43.0 and 45.7 uA read -7.63, -7.49, -7.40 and -7.42 dBm, and 12.39,
-    12.75, 13.05 and 13.29 dB. Of the two readings of the earlier reference sweep (ss_cold flat within
-    0.2 dB from 40 to 50 uA, or 0.34 dB lost at +10 %), the first holds: no loss up to the trial's 45.5
-    uA at ss_cold, 0.07 dB given away by the clamp's 0.88.
-53. **Bench traps of the servo bench.** The loop closes inside trabim_bias, where no deck can put a
-    source in series, so bench servo is a command (benches/servo.py) that moves MPS's gate onto its own
-    net in the corner's netlist. `{$p_v}.tv` reaches a vector of another plot where `$p_v.tv` reads as
-    one variable; a flag made by `let` stays in the plot that made it, so flags across analyses are `set`;
-    `c` and `e` are ngspice constants, not free vector names; a `foreach` list built from an empty
-    variable gets an empty item: lists are built with `set x = ( $x item )`. Where the clamp binds, the
-    servo's loop is open by design, so the bench reads its margin with I_head lowered to I_cl / 1.1 by a
-    sink at the replica's bottom; raising I_cl instead took ff_cold to twice its current, a state the
-    mixer never reaches (8 deg there).
+    and takes its value from its length (RDL in the layout script: 14.85 ohm an um plus 4 ohm of contacts;
+    SN's end gained two straps so that each end has four); narrowing it to 5.9 um split SP and SN in LVS.
+    34 ohm read 10.68 dB at ff_hot_bcs and -7.62 dBm at ss_cold (E); 36.7 ohm (RDL 2.2 um) reads 10.54 dB
+    and -7.49 dBm (R): every corner's IIP3 is -6.32 to -7.49 dBm, the gain 10.54 to 12.75 dB, the
+    transistor P1dB -15.58 to -17.05 dBm (R). The drawn core grew to 151 x 93 um. Yield: frontier 3.02 to
+    3.05 dB; the gain spread over the corners narrowed from 3.8 to 2.2 dB.
+50. **Review rows that followed the stack (RC6, RC9).** core_gm (13.6 mS) failed by construction: the tail
+    current now follows 1/R, so a1 is least where the loads are high (10.79 mS at ff_hot_wcs) while 10 dB
+    needs most where they are low (11.69 mS at ff_hot_bcs). Its rule, what 10 dB needs at the weakest
+    corner, now gives one bound a resistor corner: 9.8 mS for typical and worst-case loads, 11.7 mS for
+    best-case ones (signoff/trabim_core.toml, derivation beside the rows); the gm bench holds OP/ON at the
+    loads' drop, read on its second copy of the mixer. dr4_x_min became the pair's Vds at the lowest X, at
+    least 0.172 V: it read 0.169 V at ff_hot_bcs until S rose 14 mV (MF 3 fingers), now 0.183 to 0.197 V.
+    Bench startup's IREF step no longer moved the tail (IREF reaches I_cl only through Vgs(MD), 1 % for 5
+    %): the step is now 2.5 uA more through MVF.
+51. **Lever 4, measured and not taken.** Both on an intermediate design (E: Rdeg 40 ohm by the netlist's
+    width, RH 103 um). A MIM shunt of 120 fF at each switch gate with the coupling at 12 um (the LO at the
+    gates following the capacitor corner): +0.09 dB at ff_hot_bcs, -0.01 dB at ss_cold. Half the X nodes'
+    wiring capacitance (34 fF a node, Magic's values halved in the netlist): +0.21 dB at ff_hot_bcs, -0.04
+    dB at ss_cold, +0.17 dB of frontier; it would need the quad and pair strips redrawn. With the targets
+    met by the first three levers, neither was taken.
+52. **ss_cold and the current (RC1, RC8).** Twotone at ss_cold on the final circuit with R_cl scaled (E):
+    I_R 37.2, 40.1 (as built), 43.0 and 45.7 uA read -7.63, -7.49, -7.40 and -7.42 dBm, and 12.39, 12.75,
+    13.05 and 13.29 dB. Of the two readings of the earlier reference sweep (ss_cold flat within 0.2 dB
+    from 40 to 50 uA, or 0.34 dB lost at +10 %), the first holds: no loss up to the trial's 45.5 uA at
+    ss_cold, 0.07 dB given away by the clamp's 0.88.
+53. **Bench traps of the servo bench.** The loop closes inside trabim_bias, where no deck can put a source
+    in series, so bench servo is a command (benches/servo.py) that moves MPS's gate onto its own net in
+    the corner's netlist. `{$p_v}.tv` reaches a vector of another plot where `$p_v.tv` reads as one
+    variable; a flag made by `let` stays in the plot that made it, so flags across analyses are `set`; `c`
+    and `e` are ngspice constants, not free vector names; a `foreach` list built from an empty variable
+    gets an empty item: lists are built with `set x = ( $x item )`. Where the clamp binds, the servo's
+    loop is open by design, so the bench reads its margin with I_head lowered to I_cl / 1.1 by a sink at
+    the replica's bottom; raising I_cl instead took ff_cold to twice its current, a state the mixer never
+    reaches (8 deg there).
 54. **The crossings on the new bias** (`make crossings`, run X of the review table, extracted core). The
     corners issue's three crossings and two for the bias's limbs, 1.32 V at -40 C and 1.08 V at 27 C,
     where the clamp and the servo meet. Every gain, IIP3 and start-up holds; the bench startup's clamp
-    step at tt_108 hands the tail to the servo (the step takes I_cl past I_head), which pulls it back
-    over microseconds: 72 % of the 3.8 % step stands above the final value first. That is the limbs'
-    crossing, not ringing (the servo's margin there is 98 deg); the row bias_step_overshoot is held at
-    the corners where the clamp binds.
+    step at tt_108 hands the tail to the servo (the step takes I_cl past I_head), which pulls it back over
+    microseconds: 72 % of the 3.8 % step stands above the final value first. That is the limbs' crossing,
+    not ringing (the servo's margin there is 98 deg); the row bias_step_overshoot is held at the corners
+    where the clamp binds.
 
     | figure | ss_cold_bcs | tt_wcs | tt_bcs | ss_cold_132 | tt_108 |
     |---|---|---|---|---|---|
