@@ -17,9 +17,7 @@ ROOT = os.getcwd()
 DIR = os.environ.get("SIGNOFF_DIR", ".")
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
-FIGURES = ("servo_startup_error_pct", "servo_ramp_error_pct", "servo_zero_error_pct",
-           "servo_off_error_pct", "servo_t_dc_db", "servo_ugf_hz", "servo_pm_deg",
-           "servo_clamp_lifted")
+FIGURES = ("servo_t_dc_db", "servo_ugf_hz", "servo_pm_deg", "servo_clamp_lifted")
 
 
 def fail(reason):
@@ -69,7 +67,7 @@ def main():
     if run.returncode != 0 or re.search(r"(?mi)^\s*error|failed!|solution failed|point failed|timestep too small", log):
         fail(f"ngspice failed; see {DIR}/servo_run.log")
     for line in run.stdout.splitlines():
-        if re.match(r"^(servo|lift|ir_|itail_op|iref_op|icl_op|vs_op|vds_)\w*\s+=\s+\S", line):
+        if re.match(r"^(servo|itail_op|iref_op|icl_op|vs_op|vds_)\w*\s+=\s+\S", line):
             print(re.sub(r"\s+=\s+", " = ", line.split(" at=")[0].strip()))
         elif line.startswith("servo ") or line.startswith("servo figures"):
             print(line)

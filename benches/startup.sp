@@ -1,12 +1,15 @@
-* Trabim bias loop: start-up, return ratio and step response
+* Trabim bias: start-up of both loops, GB loop gain, reference step
 *******************************************************************************
-* startup.sp   bias loop start-up, loop gain, reference step
+* startup.sp   bias start-up, GB loop gain, reference step
 *******************************************************************************
 * The bias loop MQ/MQC -> MPQ -> MPB -> MB (GB), with MN2 gated at GB, has a
-* zero-current state that MST clears. Three checks at the corner's vdd:
-* 1. start-up: VDD from 0 in 5 us, and again from the zero state (GB and VBN
-*    held at 0 V by .ic, VDD already up); tail current MT1 at 20 us against
-*    the operating point, in %.
+* zero-current state that MST clears; the reference's servo (OTA -> MPS ->
+* I_R -> MH -> RH) has one that CCS and MSU clear. Its return ratio is bench
+* servo's. Three checks at the corner's vdd:
+* 1. start-up: VDD from 0 in 5 us; from a zero state (GB, VBN, vs, hh and
+*    IREF held at 0 V by .ic, VDD already up); and from an off state (as the
+*    zero state, with vs and mpd at VDD: MPC and MPS off); tail current MT1
+*    at 20 us against the operating point, in %.
 * 2. return ratio at GB: AC current itest into GB, T = i_ret / (itest + i_ret)
 *    with i_ret = -gm(MPB) v(vq) + gm(MST) v(VBN), the currents that the loop
 *    returns into GB. Its local load (MB, gds of MPB and MST, gate caps) takes
@@ -17,14 +20,17 @@
 *    top; tail overshoot beyond its final step where the clamp binds (I_R =
 *    I_cl); where the servo binds the tail follows I_head, and the step is
 *    printed only. IREF itself moves I_cl only through Vgs(MD), 1 % for 5 %.
-* Prints startup_error_pct (worst of the two starts), loop_gain_max,
-* loop_pm_deg and step_overshoot_pct, with the figures behind them, and
-* the time each start takes to come within 1 %.
+* Prints startup_error_pct (worst of the three starts), startup_off_error_pct
+* (the off state, which only the servo's start-up path clears), loop_gain_max,
+* loop_pm_deg and step_overshoot_pct, with the figures behind them, and the
+* time each start takes to come within 1 %.
 .include ../cells/trabim.spice
 
 *---- sources -----------------------------------------------------------------
 * zero = 0: VDD ramps from 0; zero = 1: VDD at vdd from t = 0
 .param vdd=1.2 zero=0 tramp=5u
+* off = 1: vs and mpd start at VDD in the zero-state run
+.param off=0
 vdd   vdd   0     pwl(0 {zero*vdd} {tramp} {vdd})
 * IREF setting in uA
 vset  iset  0     50
@@ -48,8 +54,9 @@ itest 0     xdut.xbias.gb  dc 0 ac 1
 xdut  vdd 0 iref rfp rfn lop lon ifp ifn trabim
 
 *---- zero state --------------------------------------------------------------
-* Both transients start here; the ramp's starts at VDD = 0, where it holds.
-.ic v(xdut.xbias.gb)=0 v(xdut.vbn)=0
+* Every transient starts here; the ramp's starts at VDD = 0, where it holds.
+.ic v(xdut.xbias.gb)=0 v(xdut.vbn)=0 v(xdut.xbias.hh)=0 v(iref)=0
+.ic v(xdut.xbias.vs)={off*vdd} v(xdut.xbias.mpd)={off*vdd}
 
 .options method=gear reltol=1e-4 maxord=2
 .control
@@ -124,6 +131,21 @@ set s_zero_error = $&zero_error_pct
 set s_zero_gb    = $&gb_zero_20u
 delete all
 
+*---- start-up from the off state ---------------------------------------------
+alterparam off=1
+reset
+save @n.xdut.xcore.xgm.xmt1.nsg13_lv_nmos[ids]
+tran 10n 20u 0 20n
+let it_off = @n.xdut.xcore.xgm.xmt1.nsg13_lv_nmos[ids]*1e3
+let it_off_err = (it_off/($s_itail_hi + $s_itail_lo) - 1)*100
+meas tran err_off_20u find it_off_err at=20u
+let it_off_abs = abs(it_off_err)
+meas tran startup_off_settle_s when it_off_abs=1 fall=last
+let off_error_pct = abs(err_off_20u)
+set s_off_error = $&off_error_pct
+delete all
+alterparam off=0
+
 *---- start-up from the supply ramp, then the IREF step -----------------------
 alterparam zero=0
 reset
@@ -144,12 +166,16 @@ let startup_tail_error_pct = abs(err_ramp_20u)
 let startup_gb_v           = gb_ramp_20u
 let startup_zero_gb_v      = $s_zero_gb
 let startup_zero_error_pct = $s_zero_error
+let startup_off_error_pct  = $s_off_error
 let startup_error_pct      = startup_tail_error_pct
-if startup_zero_error_pct > startup_tail_error_pct
+if startup_zero_error_pct > startup_error_pct
   let startup_error_pct    = startup_zero_error_pct
 end
+if startup_off_error_pct > startup_error_pct
+  let startup_error_pct    = startup_off_error_pct
+end
 print startup_tail_error_pct startup_gb_v startup_zero_gb_v startup_zero_error_pct
-print startup_error_pct
+print startup_off_error_pct startup_error_pct
 * step: final less value before, over value before; overshoot beyond it
 let step_size_pct      = (it_step_fin - it_step_pre)/it_step_pre*100
 let step_overshoot_pct = (it_step_max - it_step_fin)/(it_step_fin - it_step_pre)*100

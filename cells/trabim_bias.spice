@@ -36,7 +36,7 @@ xmps  dn    vs    pc    VDD  sg13_lv_pmos  w=40u    l=0.5u  ng=4
 * where the servo does.
 
 *---- I_head: load replica and servo ------------------------------------------
-* unit copy, at n1 through its cascode
+* unit copy, at n1 through its cascode (MQC's size)
 xmh   yh    VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 xmhc  hh    gb    yh    VSS  sg13_lv_nmos  w=140u   l=0.5u  ng=14
 * load replica RH, 28 kohm: 0.42 V on the loads where it binds
@@ -50,7 +50,7 @@ xmob  vs    hh    ot    VDD  sg13_lv_pmos  w=20u    l=0.5u  ng=2
 * NMOS mirror
 xmoc  oa    oa    VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
 xmod  vs    oa    VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-* tail, I_cl / 16
+* tail, about I_cl / 16 (3 uA)
 xmot  ot    mpd   VDD   VDD  sg13_lv_pmos  w=2.5u   l=0.5u  ng=1
 * compensation, 3 pF to VSS: vs starts low
 xccs  vs    VSS   cap_cmim                  w=45u    l=45u
@@ -62,7 +62,7 @@ xmsu  vs    IREF  VSS   VSS  sg13_lv_nmos  w=0.3u   l=10u   ng=1
 *---- VBN: tail unit at I_R/2 at the tail's Vds -------------------------------
 * tail replica, 2 units, drain n1
 xmn1  n1    VBN   VSS   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
-* cascode, 1/6 unit density: n1 at the tail's Vds
+* cascode, 1/12 unit density: n1 at the tail's Vds
 xmn2  dn    gb    n1    VSS  sg13_lv_nmos  w=240u   l=0.5u  ng=24
 * level shift, 0.1 V: room for MN2
 xrvb  dn    VBN   VSS   rhigh               w=0.5u   l=108u
@@ -94,7 +94,7 @@ xcrf  VRF   VSS   cap_cmim                  w=36u    l=36u
 *---- feeder: unit copy at n1 into a PMOS mirror ------------------------------
 * unit copy
 xmq   yq    VBN   VSS   VSS  sg13_lv_nmos  w=10u    l=0.5u  ng=1
-* cascode at MN2's density: yq = n1
+* cascode near MN2's density: yq = n1
 xmqc  vq    gb    yq    VSS  sg13_lv_nmos  w=140u   l=0.5u  ng=14
 * PMOS diode, 3.1 uA a finger
 xmpq  vq    vq    VDD   VDD  sg13_lv_pmos  w=80u    l=1u    ng=8
@@ -134,7 +134,7 @@ xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
 *---- VLO: S + Vgs of a switch finger -----------------------------------------
 * S follower cascode, 8 units
 xmfc  f1    VBNC  VDD   VSS  sg13_lv_nmos  w=80u    l=0.5u  ng=8
-* S follower, 3 pair fingers at 15 uA each; S knob: 1, 2, 3 fingers
+* S follower, 3 pair fingers at about 12 uA each; S knob: 1, 2, 3 fingers
 * put S at T + 40, 70, 85 mV; 3 keeps the pair's Vds at the lowest X
 xmf   f1    VBNC  s1    VSS  sg13_lv_nmos  w=15u    l=0.13u ng=3
 * S sink, 3 units

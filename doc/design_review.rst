@@ -158,8 +158,8 @@ The second review worked three cases; the table gives each one's state.
      - a limiter fitted to the whole curve counts compression twice
      - medium
      - V_lim and p fitted with a3 and the clip active
-     - bench model (S): the fit of V_lim and p (4, 6, 8) runs to its bound at every corner, where the limit
-       plays no part: the compression is counted once, by a3 and the clip (design notes 37)
+     - bench model (S): the fit of V_lim and p (4, 6, 8) runs to its bound at every corner, where the
+       limit plays no part: the compression is counted once, by a3 and the clip (design notes 37)
 
 4. Review of the revision after the first cut
 =============================================
@@ -180,8 +180,8 @@ The revision's review found six faults in the plan's levers; each has a run in S
      - high
      - the stack is the budget, written per corner
      - bench oppoint rows rv1_stack_* and compression row rv1_if_swing_m20 (S). At ss_hot: tail 0.159,
-       pair at the lowest X 0.192, X ripple 0.026, switch at the highest X 0.282, load 0.420 V, sum 1.08 V;
-       the IF swing at -20 dBm is 0.146 V a side (S1: tail 0.210, switch 0.277, load 0.388 V, a stack
+       pair at the lowest X 0.192, X ripple 0.026, switch at the highest X 0.282, load 0.420 V, sum 1.08
+       V; the IF swing at -20 dBm is 0.146 V a side (S1: tail 0.210, switch 0.277, load 0.388 V, a stack
        0.07 V short there)
    * - RV2
      - the resistor-corner comparison was misread
@@ -309,10 +309,10 @@ whose work is still to come.
      - high
      - I_T = k min(V_head, V_cl) / R_rppd with V_cl a Vgs difference made in the bias; cold corners at or
        under the trial's current; the servo's start-up and stability rows
-     - bench oppoint, row rc8_iref_ratio_cold (S): 0.88 and 0.91, at most 1; the load drop 0.364 to
-       0.422 V over the seven corners (rv1_stack_load); bench servo, rows servo_startup and
-       servo_phase_margin (S): start-up error under 1e-4 %, margin 84 to 103 deg; crossings (X): margin
-       98 to 100 deg at 1.32 V cold and 1.08 V typical
+     - bench oppoint, row rc8_iref_ratio_cold (S): 0.88 and 0.91, at most 1; the load drop 0.364 to 0.422
+       V over the seven corners (rv1_stack_load); bench startup, row servo_startup, and bench servo, row
+       servo_phase_margin (S): start-up error under 1e-4 %, margin 84 to 103 deg; crossings (X): margin 97
+       to 99 deg at 1.32 V cold and 1.08 V typical
    * - RC9
      - review rows written for the old stack fail by construction
      - medium

@@ -9,12 +9,12 @@ bias makes their current follow the rppd resistors' corner, so the loads' drop h
 corner.
 
 State: every part of the specification is built. The whole circuit is in transistors; its core
-(transconductor, bleed sources and quad) is drawn by script, DRC and LVS clean, and every row is simulated on
-the extracted core; the real-number model takes its parameters from block benches at each corner. Every row
-of the specification is met at every corner, the IIP3 with at least 0.5 dB to spare; the worst IIP3 plus
-the least gain over the seven corners, the frontier figure, is 3.05 dB (1.27 dB before the revision after
-the corners). `signoff/pending` holds only two of the plan's targets for the X node. The datasheet is
-`doc/datasheet.md`.
+(transconductor, bleed sources and quad) is drawn by script, DRC and LVS clean, and every row is simulated
+on the extracted core; the real-number model takes its parameters from block benches at each corner. Every
+row of the specification is met at every corner, the IIP3 with at least 0.5 dB to spare; the worst IIP3
+plus the least gain over the seven corners, the frontier figure, is 3.05 dB (1.27 dB before the revision
+after the corners). `signoff/pending` holds only two of the plan's targets for the X node. The datasheet
+is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -79,13 +79,13 @@ core at tt has its own record, `doc/records/iip3_extracted.md` (`make iip3-extra
 
 The transistors' P1dB comes from bench compression (one tone stepped by 2 dB from -40 dBm, LO running),
 their IIP3 from bench twotone (2.44 and 2.45 GHz, intercept at -34 dBm, slope between -34 and -28 dBm,
-three tone phases a level and a run with the tones off, so that the IF buffer's settling cancels).
-The locked iip3 and p1db rows are the model's (bench model: block benches at the corner, then
-`model/trabim_model.sv` under Verilator); the model's self-test runs under Icarus and Verilator in
-`make test`. The bias's servo has its own bench, servo (start-up from a ramp, a zero and an off state,
-and its return ratio by double injection), beside the older bias loop's bench startup. The review table
-with the runs behind each finding is `doc/design_review.rst`; the design failures met on the way and
-each lever's yield are in `doc/design-notes.md`.
+three tone phases a level and a run with the tones off, so that the IF buffer's settling cancels). The
+locked iip3 and p1db rows are the model's (bench model: block benches at the corner, then
+`model/trabim_model.sv` under Verilator); the model's self-test runs under Icarus and Verilator in `make
+test`. The bias's servo has its own bench, servo (its return ratio by double injection); bench startup
+starts both of the bias's loops from a supply ramp, a zero and an off state. The review table with the
+runs behind each finding is `doc/design_review.rst`; the design failures met on the way and each lever's
+yield are in `doc/design-notes.md`.
 
 ## Tools it needs
 

@@ -106,10 +106,10 @@ order (section 6 of the notes; E exploration runs, S this sign-off):
 | and the tail current following 1/R_rppd, clamped (E) | 12.06 ff_hot_bcs | -9.05 ss_cold | 3.02 |
 | and degeneration from 11.4 to 36.7 ohm (S) | 10.54 ff_hot_bcs | -7.49 ss_cold | 3.05 |
 
-The transistors' input 1 dB point is -15.6 to -17.1 dBm, the model's -16.6 to -18.4 dBm (the model
-clips at the switch current and compresses earlier at tt and the cold corners, section 9). At ss_cold the IIP3 moves by 0.2 dB
-over -7 to +14 % of tail current (-7.63 to -7.40 dBm, E): the clamp that holds the cold corners under the
-trial's current costs 0.07 dB there.
+The transistors' input 1 dB point is -15.6 to -17.1 dBm, the model's -16.6 to -18.4 dBm (the model clips
+at the switch current and compresses earlier at tt and the cold corners, section 9). At ss_cold the IIP3
+moves by 0.2 dB over -7 to +14 % of tail current (-7.63 to -7.40 dBm, E): the clamp that holds the cold
+corners under the trial's current costs 0.07 dB there.
 
 ## 6. Operating point
 
@@ -134,11 +134,11 @@ phases at VLO), from the same sign-off run:
 
 The stack at ss_hot, from the ground up: tail 0.159 V, pair at the lowest X 0.192 V, X ripple over an LO
 cycle 0.026 V, on switch at the highest X 0.282 V, loads 0.420 V, in all 1.08 V. Every bias device held
-saturated keeps at least 10 mV over PSP's vdss (MN5 at ss_hot_rlow); the replicas at the tail's knee
-and the diodes stand apart (design notes 47 and 48). The servo starts from a supply ramp and from zero
-and off states within 1e-4 % at 20 us, with a phase margin of 84 to 103 degrees (bench servo); the older
-bias loop's return ratio is at most 0.071 (bench startup). Supply power at tt is 5.61 mW, the reference
-included.
+saturated keeps at least 10 mV over PSP's vdss (MN5 at ss_hot_rlow); the replicas at the tail's knee and
+the diodes stand apart (design notes 47 and 48). The bias starts from a supply ramp and from zero and off
+states within 1e-4 % at 20 us (bench startup); the servo's phase margin is 84 to 103 degrees (bench
+servo), the older bias loop's return ratio at most 0.071 (bench startup). Supply power at tt is 5.61 mW,
+the reference included.
 
 ## 7. Noise figure
 

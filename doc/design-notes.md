@@ -398,8 +398,8 @@ conversion gain over the seven corners; the table gives each lever's yield in or
     VDD, carried MPS's gate up with the ramp. And its phase margin was 18 to 30 deg at ss_hot, ff_hot_wcs
     and ff_cold: 0.6 pF put the OTA's pole near 1 MHz and the crossing on VBN's pole. Fix: CCS 3 pF to
     VSS, a weak pull-down MSU (an IREF copy, under 0.4 uA) on the OTA's output, the OTA's tail at I_cl /
-    16 (3 uA): start-up error under 1e-4 % from a ramp, a zero state and an off state, phase margin 84 to
-    103 deg (R).
+    16 (3 uA): start-up error under 1e-4 % from a ramp, a zero state and an off state (bench startup,
+    which now starts both of the bias's loops), phase margin 84 to 103 deg (bench servo, R).
 47. **The tail reference's cascode had no room at the fast hot corners.** MN2 sat 34 mV into triode at
     ff_hot_wcs: VBN is 0.25 V there, and MN1's drain at the tail's 0.16 V leaves it 0.09 V. Fix: MN2's
     drain at dn, 0.1 V above VBN through RVB (rhigh) with a small diode MVB (0.34 uA) below VBN. RVB put a
@@ -449,15 +449,15 @@ conversion gain over the seven corners; the table gives each lever's yield in or
     variable; a flag made by `let` stays in the plot that made it, so flags across analyses are `set`; `c`
     and `e` are ngspice constants, not free vector names; a `foreach` list built from an empty variable
     gets an empty item: lists are built with `set x = ( $x item )`. Where the clamp binds, the servo's
-    loop is open by design, so the bench reads its margin with I_head lowered to I_cl / 1.1 by a sink at
-    the replica's bottom; raising I_cl instead took ff_cold to twice its current, a state the mixer never
-    reaches (8 deg there).
+    loop is open by design, so the bench reads its margin with I_head lowered to I_cl / 1.1 by the OTA's
+    target Y held higher (a fixed sink at the replica's bottom latched the bias off at ff_cold); raising
+    I_cl instead took ff_cold to twice its current, a state the mixer never reaches (8 deg there).
 54. **The crossings on the new bias** (`make crossings`, run X of the review table, extracted core). The
     corners issue's three crossings and two for the bias's limbs, 1.32 V at -40 C and 1.08 V at 27 C,
     where the clamp and the servo meet. Every gain, IIP3 and start-up holds; the bench startup's clamp
     step at tt_108 hands the tail to the servo (the step takes I_cl past I_head), which pulls it back over
     microseconds: 72 % of the 3.8 % step stands above the final value first. That is the limbs' crossing,
-    not ringing (the servo's margin there is 98 deg); the row bias_step_overshoot is held at the corners
+    not ringing (the servo's margin there is 97 deg); the row bias_step_overshoot is held at the corners
     where the clamp binds.
 
     | figure | ss_cold_bcs | tt_wcs | tt_bcs | ss_cold_132 | tt_108 |
@@ -469,5 +469,17 @@ conversion gain over the seven corners; the table gives each lever's yield in or
     | loads' drop, V | 0.346 | 0.429 | 0.406 | 0.386 | 0.407 |
     | tail current from 30 I_R, % | -2.1 | +0.1 | +0.3 | -1.4 | -0.2 |
     | least bias margin held, mV | 31 | 58 | 55 | 57 | 38 |
-    | servo phase margin, deg | 100 | 98 | 99 | 99 | 98 |
+    | servo phase margin, deg | 99 | 97 | 97 | 97 | 97 |
     | IF buffer gain | 0.924 | 0.928 | 0.926 | 0.935 | 0.922 |
+55. **Review pass: one bench for the bias's start-ups, one rule for "the clamp binds".** The servo bench
+    ran the same three start-up transients as bench startup; bench startup now starts both loops (its zero
+    state holds vs, hh and IREF at 0 V too, and an off state has MPC and MPS off), and row servo_startup
+    reads its off state. Bench startup's first rule for the binding limb, the lesser Vds of MPC and MPS,
+    called the clamp binding at tt_108, where both limbs carry nearly the same current, and voided the run
+    on its step check; both benches now call the clamp binding where the OTA is railed (vs under 50 mV).
+    The servo bench first lowered I_head with a fixed sink at the replica's bottom: at ff_cold the bias
+    then settled off (I_R near zero), since with I_R zero the sink still holds hh under Y; holding Y higher
+    instead has no such state (phase margin 94.9 deg there, 84 to 103 at the seven corners).
+56. **The bleed sweep's point with no bleed fails** (make bleed-sweep). With all the tail current in the
+    switches and loads the mixer is crushed, and the model's input sweep finds no 1 dB point by 0 dBm; its
+    bench stops, and the record shows the point as failed; the other seven points are in the record.
