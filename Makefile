@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # Makefile   Trabim demo, sign-off and crossings
 # ------------------------------------------------------------------------------
-# demo            the mixer at tt: gain, compression, two-tone, power, noise, bias
+# demo            the mixer at tt: gain, compression, two-tone, power, noise, bias, PD
 # test            what CI runs: the drawn core, both sign-offs, then signoff/pending
 # gds             the core's layout, build/layout/trabim_core.gds
 # layout          the layout, its extraction and the netlist the benches simulate
@@ -53,7 +53,8 @@ iip3-extracted: layout
 
 # The mixer at tt: each bench's figures as ngspice printed them (signoff sim: not a sign-off).
 demo: layout
-	$(SIGNOFF) sim $(CONFIG) conversion compression twotone power noise oppoint gm gainloss --corner tt
+	$(SIGNOFF) sim $(CONFIG) conversion compression twotone power noise oppoint gm gainloss powerdown wakeup \
+	  --corner tt
 
 # The whole sign-off; it ends SIGNOFF OPEN while items on signoff/pending stay open, and fails otherwise.
 test: layout model-test
@@ -64,7 +65,7 @@ test: layout model-test
 
 # Crossed corners that signoff/trabim.toml does not keep, each block's shortest bench.
 crossings: check-tools
-	$(SIGNOFF) sim tests/cases/crossings.toml oppoint conversion gm ifbuf twotone startup servo \
+	$(SIGNOFF) sim tests/cases/crossings.toml oppoint conversion gm ifbuf twotone startup servo powerdown wakeup \
 	  --corner ss_cold_bcs,tt_wcs,tt_bcs,ss_cold_132,tt_108
 
 # Known answers (gain, IIP3 with a3 = 0, P1dB against the clip, LO phase) on the typical test

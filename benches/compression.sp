@@ -27,7 +27,7 @@ rsn   srfn  rfn   50
 xlo   lop   lon   lo_source
 rload ifp   ifn   10k
 cload ifp   ifn   1p
-xdut  vdd 0 iref rfp rfn lop lon ifp ifn trabim
+xdut  vdd 0 iref 0 rfp rfn lop lon ifp ifn trabim
 
 *---- Fourier products --------------------------------------------------------
 bifc  ifc   0  v={(v(ifp)-v(ifn))*cos(2*pi*fif*(time-5n))}

@@ -25,7 +25,7 @@ xlo lop lon lo_source
 * The IF load of the specification: 1 pF and 10 kohm, each between IFP and IFN.
 rload ifp ifn 10k
 cload ifp ifn 1p
-xdut vdd 0 iref rfp rfn lop lon ifp ifn trabim
+xdut vdd 0 iref 0 rfp rfn lop lon ifp ifn trabim
 
 * Fourier products for the 20 MHz IF at the load and the 2.44 GHz RF at the gates.
 bifc ifc 0 v={(v(ifp)-v(ifn))*cos(2*pi*fif*(time-tset))}

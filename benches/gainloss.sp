@@ -36,12 +36,12 @@ vofp  vlop  vlo   dc 0
 vofn  vlon  vlo   dc 0
 
 *---- mixer from its blocks ---------------------------------------------------
-xbias vdd 0 iref vbn vbnc vbp vbpc vrf vlo trabim_bias
+xbias vdd 0 iref 0 vbn vbnc vbp vbpc vrf vlo gp gn wkb pdi trabim_bias
 xcore opc onc xp xn gp gn glp gln rfp rfn lop lon vlop vlon vbn vrf vbp vbpc vdd 0 trabim_core
 vmp   opc   op    0
 vmn   onc   on    0
 xload op on vdd 0 trabim_load
-xbuf  op on ifp ifn vbn vdd 0 trabim_ifbuf
+xbuf  op on ifp ifn vbn pdi wkb vdd 0 trabim_ifbuf
 * X held at AC for gm_eff; 1 aF otherwise
 vxhp  xp    xhp   0
 vxhn  xn    xhn   0

@@ -33,7 +33,7 @@ rsp rfp 0 50
 rsn rfn 0 50
 vlop1 lop 0 0
 vlon1 lon 0 0
-xbias vdd 0 iref vbn vbnc vbp vbpc vrf vlo trabim_bias
+xbias vdd 0 iref 0 vbn vbnc vbp vbpc vrf vlo gp gn wkb pdi trabim_bias
 xcore op on xp xn gp gn glp gln rfp rfn lop lon vlop vlon vbn vrf vbp vbpc vdd 0 trabim_core
 
 * The second copy, for k_in: the whole mixer from the 100 ohm source, switches steered the same way.
@@ -48,7 +48,7 @@ vofp2 vlop2 vlo2 dc {vsteer}
 vofn2 vlon2 vlo2 dc {-vsteer}
 rload2 ifp2 ifn2 10k
 cload2 ifp2 ifn2 1p
-xmix2 vdd 0 iref2 rfp2 rfn2 lop2 lon2 ifp2 ifn2 vlop2 vlon2 vlo2 vbn2 vrf2 vbp2 vbpc2 gp2 gn2 xp2 xn2 op2 on2 trabim_open
+xmix2 vdd 0 iref2 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 vlop2 vlon2 vlo2 vbn2 vrf2 vbp2 vbpc2 gp2 gn2 xp2 xn2 op2 on2 trabim_open
 
 .control
 * The loads' DC drop on xmix2, mean of both sides; a start value that no

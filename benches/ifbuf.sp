@@ -26,19 +26,19 @@ vdd    vdd    0      {vdd}
 * ammeter on the small copy's supply
 vib    vdd    vddb   0
 iref   vdd    iref   50u
-xbias  vdd    0      iref  vbn  vbnc  vbp  vbpc  vrf  vlo  trabim_bias
+xbias  vdd    0      iref  0    vbn  vbnc  vbp  vbpc  vrf  vlo  vrf  vrf  wkb  pdi  trabim_bias
 
 *---- small-signal copy -------------------------------------------------------
 vsp    op     0      dc {vcm}  ac 0.5      sin({vcm} {vsml}  {fif})
 vsn    on     0      dc {vcm}  ac 0.5 180  sin({vcm} {-vsml} {fif})
-xbs    op     on     ifp   ifn   vbn   vddb  0    trabim_ifbuf
+xbs    op     on     ifp   ifn   vbn   pdi   wkb   vddb  0    trabim_ifbuf
 rls    ifp    ifn    10k
 cls    ifp    ifn    1p
 
 *---- large-signal copy -------------------------------------------------------
 vlp    op2    0      dc {vcm}  sin({vcm} {vlrg}  {fif})
 vln    on2    0      dc {vcm}  sin({vcm} {-vlrg} {fif})
-xbl    op2    on2    ifp2  ifn2  vbn   vdd   0    trabim_ifbuf
+xbl    op2    on2    ifp2  ifn2  vbn   pdi   wkb   vdd   0    trabim_ifbuf
 rll    ifp2   ifn2   10k
 cll    ifp2   ifn2   1p
 

@@ -16,7 +16,7 @@ rsn rfn 0 50
 xlo lop lon lo_source
 rload ifp ifn 10k
 cload ifp ifn 1p
-xdut vdd 0 iref rfp rfn lop lon ifp ifn trabim
+xdut vdd 0 iref 0 rfp rfn lop lon ifp ifn trabim
 
 blic lic 0 v={(v(lop)-v(lon))*cos(2*pi*flo*(time-tset))}
 blis lis 0 v={(v(lop)-v(lon))*sin(2*pi*flo*(time-tset))}

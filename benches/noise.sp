@@ -30,7 +30,7 @@ rload ifp ifn 10k
 cload ifp ifn 1p
 vofp vlop vlo dc 0
 vofn vlon vlo dc 0
-xbias vdd 0 iref vbn vbnc vbp vbpc vrf vlo trabim_bias
+xbias vdd 0 iref 0 vbn vbnc vbp vbpc vrf vlo gp gn wkb pdi trabim_bias
 xcore opc onc xp xn gp gn glp gln rfp rfn lop lon vlop vlon vbn vrf vbp vbpc vdd 0 trabim_core
 * 0 V sources read the core's output currents; hip/hin turn them into voltages (1 V per A) for .noise.
 vmp opc op 0
@@ -38,7 +38,7 @@ vmn onc on 0
 hip iop 0 vmp 1
 hin ion 0 vmn 1
 xload op on vdd 0 trabim_load
-xbuf op on ifp ifn vbn vdd 0 trabim_ifbuf
+xbuf op on ifp ifn vbn pdi wkb vdd 0 trabim_ifbuf
 * A 100 ohm reference resistor on its own, for 4 k T 100 ohm at the simulated temperature.
 vnr nr1 0 dc 0 ac 1
 rnr nr1 nr2 100

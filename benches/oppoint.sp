@@ -14,6 +14,7 @@
 * off_*_mv            a replica's Vds less the tail's
 * pair_vds_xmin_v     the pair's Vds at the lowest X (dr4 as revised)
 * bias_margin_min_v   least Vds - Vdsat of the bias devices held saturated
+* iref_headroom_v     VDD less the IREF pin's voltage
 * A measure starts at a value that no run gives; if it stays there, an
 * "Error" line voids the run.
 .include ../cells/trabim.spice
@@ -37,7 +38,7 @@ vofn vlon vlo dc 0
 * transient analyses).
 ixp 0 xp dc 0 ac 0.5
 ixn 0 xn dc 0 ac -0.5
-xdut vdd 0 iref rfp rfn lop lon ifp ifn vlop vlon vlo vbn vrf vbp vbpc gp gn xp xn op on trabim_open
+xdut vdd 0 iref 0 rfp rfn lop lon ifp ifn vlop vlon vlo vbn vrf vbp vbpc gp gn xp xn op on trabim_open
 
 .options method=gear reltol=1e-4 maxord=2
 .control
@@ -126,6 +127,10 @@ let iref_ideal_ua      = 50*260/rsh_rppd_ohm
 let iref_ratio         = iref_ua/iref_ideal_ua
 let iref_over_icl      = iref_a/icl_a
 print tail_ratio_err_pct iref_ua icl_ua iref_over_icl rsh_rppd_ohm iref_ideal_ua iref_ratio
+* the IREF pin: the room its reference's PMOS mirror has is VDD less it
+let iref_pin_v         = v(iref)
+let iref_headroom_v    = v(vdd) - v(iref)
+print iref_pin_v iref_headroom_v
 * the limb with the lesser Vds is the one in triode; the other binds
 let vds_mpc_v          = abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[vds])
 let vds_mps_v          = abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[vds])

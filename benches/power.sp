@@ -12,7 +12,7 @@ rsn rfn 0 50
 xlo lop lon lo_source
 rload ifp ifn 10k
 cload ifp ifn 1p
-xdut vdd 0 iref rfp rfn lop lon ifp ifn trabim
+xdut vdd 0 iref 0 rfp rfn lop lon ifp ifn trabim
 
 .options method=gear reltol=1e-4 maxord=2
 .save i(vdd)

@@ -38,7 +38,7 @@ rlon  lodc  lon   50
 * IF load
 rload ifp   ifn   10k
 cload ifp   ifn   1p
-xdut  vdd 0 iref rfp rfn lop lon ifp ifn trabim
+xdut  vdd 0 iref 0 rfp rfn lop lon ifp ifn trabim
 
 *---- loop break at MPS's gate ------------------------------------------------
 * vs: OTA output and CCS; vsg: MPS's gate

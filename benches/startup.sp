@@ -6,10 +6,11 @@
 * zero-current state that MST clears; the reference's servo (OTA -> MPS ->
 * I_R -> MH -> RH) has one that CCS and MSU clear. Its return ratio is bench
 * servo's. Three checks at the corner's vdd:
-* 1. start-up: VDD from 0 in 5 us; from a zero state (GB, VBN, vs, hh and
-*    IREF held at 0 V by .ic, VDD already up); and from an off state (as the
-*    zero state, with vs and mpd at VDD: MPC and MPS off); tail current MT1
-*    at 20 us against the operating point, in %.
+* 1. start-up: VDD from 0 in 5 us; from a zero state (GB, VBN, vs, hh,
+*    IREF and ir held at 0 V by .ic, VDD already up); and from an off state
+*    (as the zero state, with vs and mpd at VDD: MPC and MPS off); tail
+*    current MT1 at 20 us against the operating point, in %. PD is tied
+*    low; the start-up from power-down is bench wakeup's.
 * 2. return ratio at GB: AC current itest into GB, T = i_ret / (itest + i_ret)
 *    with i_ret = -gm(MPB) v(vq) + gm(MST) v(VBN), the currents that the loop
 *    returns into GB. Its local load (MB, gds of MPB and MST, gate caps) takes
@@ -51,11 +52,11 @@ rload ifp   ifn   10k
 cload ifp   ifn   1p
 * AC test current into GB, 0 in DC and transient
 itest 0     xdut.xbias.gb  dc 0 ac 1
-xdut  vdd 0 iref rfp rfn lop lon ifp ifn trabim
+xdut  vdd 0 iref 0 rfp rfn lop lon ifp ifn trabim
 
 *---- zero state --------------------------------------------------------------
 * Every transient starts here; the ramp's starts at VDD = 0, where it holds.
-.ic v(xdut.xbias.gb)=0 v(xdut.vbn)=0 v(xdut.xbias.hh)=0 v(iref)=0
+.ic v(xdut.xbias.gb)=0 v(xdut.vbn)=0 v(xdut.xbias.hh)=0 v(iref)=0 v(xdut.xbias.ir)=0
 .ic v(xdut.xbias.vs)={off*vdd} v(xdut.xbias.mpd)={off*vdd}
 
 .options method=gear reltol=1e-4 maxord=2

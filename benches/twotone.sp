@@ -36,7 +36,7 @@ rsn   srfn  rfn   50
 xlo   lop   lon   lo_source
 rload ifp   ifn   10k
 cload ifp   ifn   1p
-xdut  vdd 0 iref rfp rfn lop lon ifp ifn trabim
+xdut  vdd 0 iref 0 rfp rfn lop lon ifp ifn trabim
 
 *---- Fourier products --------------------------------------------------------
 * settling 5 ns, then one 100 ns period

@@ -12,14 +12,19 @@
 * width: a 5 um finger carries 25 % less per um than a 10 um one, and the
 * ratio moves over corners. t = GB - Vgs(MT) and n1 = GB - Vgs(MN2) are Vgs
 * differences at density ratios: the tails sit -3 to +11 mV from their
-* Vdsat (PSP vdss), MN1 -22 to +10 mV from the tails' Vds.
-.subckt trabim_bias VDD VSS IREF VBN VBNC VBP VBPC VRF VLO
+* Vdsat (PSP vdss), MN1 -22 to +10 mV from the tails' Vds. PD high turns
+* the bias off and clamps IREF to VDD. A wake pulse (WK, WKB) after PD
+* falls bypasses RVB, RISO and the pair's gate-bias rhigh, ties GB to VBN,
+* and through WKB the buffer's gate bias. PDI is PD restored.
+.subckt trabim_bias VDD VSS IREF PD VBN VBNC VBP VBPC VRF VLO GP GN WKB PDI
 
 *---- I_cl: V_cl across rppd --------------------------------------------------
+* IREF switch, on in operation; well on IREF: no body effect
+xmir  ir    PDI   IREF  IREF sg13_lv_pmos  w=20u    l=0.13u ng=4
 * IREF diode D, 12.5 uA/um
-xmd   IREF  IREF  VSS   VSS  sg13_lv_nmos  w=4u     l=0.5u  ng=2
+xmd   ir    ir    VSS   VSS  sg13_lv_nmos  w=4u     l=0.5u  ng=2
 * follower F, a fifth of D's density
-xmvf  mpd   IREF  scl   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
+xmvf  mpd   ir    scl   VSS  sg13_lv_nmos  w=20u    l=0.5u  ng=2
 * R_cl, 3.1 kohm: I_cl = 49 uA at tt
 xrcl  scl   VSS   VSS   rppd                w=1u     l=11.8u
 * PMOS diode, I_cl
@@ -55,7 +60,7 @@ xmot  ot    mpd   VDD   VDD  sg13_lv_pmos  w=2.5u   l=0.5u  ng=1
 * compensation, 3 pF to VSS: vs starts low
 xccs  vs    VSS   cap_cmim                  w=45u    l=45u
 * start-up pull-down, under 0.4 uA
-xmsu  vs    IREF  VSS   VSS  sg13_lv_nmos  w=0.3u   l=10u   ng=1
+xmsu  vs    ir    VSS   VSS  sg13_lv_nmos  w=0.3u   l=10u   ng=1
 * With I_R zero, hh and Y both sit at VDD and the OTA has no Vsg: CCS and
 * MSU hold MPS on until the bias runs.
 
@@ -127,9 +132,13 @@ xmpv  VBP   VBP   VDD   VDD  sg13_lv_pmos  w=0.5u   l=4u    ng=1
 * diode: VDD - VBPC = bleed cascode Vgs + bleed Vsd
 xmc   VBPC  VBPC  VDD   VDD  sg13_lv_pmos  w=0.37u  l=0.13u ng=1
 * sink, 25 uA in weak inversion: VBPC is 0.13 V at ss_hot_rlow
-xmn5  VBPC  vw    VSS   VSS  sg13_lv_nmos  w=160u   l=1u    ng=16
+xmn5  VBPC  vw    w5    VSS  sg13_lv_nmos  w=160u   l=1u    ng=16
 * its diode, 6.25 uA
-xmw   vw    vw    VSS   VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
+xmw   vw    vw    ww    VSS  sg13_lv_nmos  w=40u    l=1u    ng=4
+* source switches, 4:1 as MN5 to MW: MN5 leaks no VDD current when off
+xmz7  w5    pdb   VSS   VSS  sg13_lv_nmos  w=32u    l=0.13u ng=16
+xmz8  ww    pdb   VSS   VSS  sg13_lv_nmos  w=8u     l=0.13u ng=4
+* Under 1 mV across MZ7: its drop comes off MN5's Vds margin.
 
 *---- VLO: S + Vgs of a switch finger -----------------------------------------
 * S follower cascode, 8 units
@@ -147,5 +156,61 @@ xclo  VLO   VSS   cap_cmim                  w=36u    l=36u
 *---- VBN decoupling ----------------------------------------------------------
 * 2 pF
 xcbn  VBN   VSS   cap_cmim                  w=36u    l=36u
+
+*---- power-down: PD high = off -----------------------------------------------
+* PD inverter, threshold near VDD/2
+xmi1  pdb   PD    VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
+xmi2  pdb   PD    VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+* PDI, PD restored: switches, delay, buffer
+xmi3  PDI   pdb   VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
+xmi4  PDI   pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+* IREF clamp: the reference returns to VDD
+xmzr  IREF  pdb   VDD   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
+* NMOS gates to VSS
+xmz1  ir    PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
+xmz2  VBN   PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
+xmz3  VBNC  PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
+xmz4  VLO   PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
+xmz5  vw    PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
+xmz6  gb    PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
+* MPS's gate low: vs starts low
+xmz9  vs    PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
+* PMOS gates to VDD
+xmy1  mpd   pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
+xmy2  VBP   pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
+xmy3  VBPC  pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
+xmy4  vq    pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
+* Off, RH and R_cl carry no current (MHC and MVF sit off), the OTA's
+* diode node oa settles at VSS, and RA/RB hold s1 near VDD.
+
+*---- wake pulse: WKB low 0.5 to 1.4 us after PD falls ------------------------
+* delay, 0.5 Mohm and 2 pF
+xrwd  PDI   pd2   VSS   rhigh               w=0.5u   l=186u
+xcwd  pd2   VSS   cap_cmim                  w=36u    l=36u
+* WKB = NAND(pdb, delayed PDI)
+xmw1  WKB   pdb   wkm   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
+xmw2  wkm   pd2   VSS   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
+xmw3  WKB   pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+xmw4  WKB   pd2   VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+* WK, WKB inverted
+xmi5  wk    WKB   VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
+xmi6  wk    WKB   VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
+* The pulse is rhigh's RC: 0.51 us at ff_hot_bcs, 1.36 us at ss_cold.
+
+*---- wake switches, open in operation ----------------------------------------
+* NMOS at VBN's level: across RVB, I_R straight into VBN
+xmk1  dn    wk    VBN   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
+* GB to VBN: MN2 conducts as VBN rises
+xmk2  gb    wk    VBN   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
+* PMOS at VRF's level: across RISO
+xmk3  VBNC  WKB   VRF   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
+* across the pair's gate-bias rhigh
+xmk4  GP    WKB   VRF   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
+xmk5  GN    WKB   VRF   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
+* Without MK1 and MK2, VBN rises through RVB alone (3 uA) and GB through
+* MST: 3 us to start. MK3 to MK5 conduct once their node passes about
+* 0.5 V; below it RISO and the rhigh carry the climb. In operation MK1
+* and MK2 sit off with their gates at VSS (0.1 V across MK1); MK3 to MK5
+* have one level at both ends.
 
 .ends trabim_bias

@@ -5,7 +5,9 @@
 * held by a second follower MC from the same gate, so MF's Vds tracks the
 * signal and its gds drops out. Both sit in isolation boxes, bulk on
 * source: no body effect. MF runs below Vdsat by design; MC must not.
-.subckt trabim_ifbuf OP ON IFP IFN VBN VDD VSS
+* PD high (PDI from the bias): gates at VSS, RB's supply open, so MC, MF
+* and the sink stand off in series; WKB low after PD falls: gates to VDD.
+.subckt trabim_ifbuf OP ON IFP IFN VBN PD WKB VDD VSS
 
 *---- coupling ----------------------------------------------------------------
 * 6 pF, bottom plate on OP/ON
@@ -13,9 +15,17 @@ xccp  GP    OP    cap_cmim                  w=63.2u  l=63.2u
 xccn  GN    ON    cap_cmim                  w=63.2u  l=63.2u
 
 *---- gate bias ---------------------------------------------------------------
-* 80 kohm to VDD, corner 0.33 MHz
-xrbp  GP    VDD   VSS   rhigh               w=1u     l=54u
-xrbn  GN    VDD   VSS   rhigh               w=1u     l=54u
+* 80 kohm to VDD through MRB, corner 0.33 MHz
+xrbp  GP    rb    VSS   rhigh               w=1u     l=54u
+xrbn  GN    rb    VSS   rhigh               w=1u     l=54u
+* their supply switch, open in power-down
+xmrb  rb    PD    VDD   VDD   sg13_lv_pmos  w=1u     l=0.5u   ng=1
+* power-down: gates low, followers off
+xmzp  GP    PD    VSS   VSS   sg13_lv_nmos  w=1u     l=0.5u   ng=1
+xmzn  GN    PD    VSS   VSS   sg13_lv_nmos  w=1u     l=0.5u   ng=1
+* wake switches across them, open in operation
+xmkp  GP    WKB   VDD   VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+xmkn  GN    WKB   VDD   VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
 *---- drain bootstrap ---------------------------------------------------------
 * MC, L 0.3: DP = GP - Vgs

@@ -9,8 +9,11 @@ This table is the project's record of the reviews of the plan: the first review 
 second review's three cases, the review of the revision after the first cut (RV1 to RV6), one finding
 of the project's own after the build (B1), and the two reviews of the revision after the corners (RC1
 to RC9). Each finding has its failing case, its severity, the fix or the reason for none, and the run
-that covers it. Figures name one of five runs:
+that covers it. Figures name one of six runs:
 
+- **P**: the sign-off run of the power-down work (``signoff run`` on ``signoff/trabim_core.toml``, and
+  on ``signoff/trabim.toml`` with ``--only spec``), the same build as S with the PD pin, its switches and
+  the benches powerdown and wakeup; seven corners, figures from ``build/signoff/trabim/spec/values.csv``.
 - **S**: the sign-off run of the revision after the corners, ``make test`` (``signoff run`` on
   ``signoff/trabim_core.toml`` and ``signoff/trabim.toml``), with the core (transconductor, bleed
   sources, quad) extracted from its layout and the bias, loads and buffer as schematic; seven corners:
@@ -248,8 +251,8 @@ With every part built, one more fault turned up in a bench; the table gives it i
 
 Two reviews read the plan's section "Revision after the corners": the first (RC1 to RC5) its first
 version, the second (RC6 to RC9) the version rewritten after the trials. The table gives each finding
-with the run that covers it; RC3 and RC4 concern power-down and RC5 and RC7 the quadrature LO divider,
-whose work is still to come.
+with the run that covers it; RC3 and RC4 concern power-down, built since (run P), and RC5 and RC7 the
+quadrature LO divider, whose work is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -278,13 +281,22 @@ whose work is still to come.
    * - RC3
      - power-down that releases IREF's diode leaves the reference source nowhere to go
      - high
-     - a PMOS that clamps IREF to VDD in power-down; the off current counts the reference
-     - power-down is the next work (issue "Power-down"); not built yet
+     - a PMOS that clamps IREF to VDD in power-down, IREF's diode behind a series switch and pulled to
+       VSS; the bench's reference is a PMOS mirror from VDD, and the off current counts it
+     - bench powerdown, rows pd_current_typical, pd_current_hot, pd_current and pd_gate_levels (P):
+       0.054 uA at tt, 1.94 uA at most at the hot corners, every gate line within 8.4 mV of its
+       off rail; the off current at ff_hot_bcs was 11.9 uA before the buffer's and MN5's leakage paths
+       were cut (E, design notes 58)
    * - RC4
      - the wake-up misses 2 us at ss_cold through the rhigh gate bias
      - medium
-     - a wake pulse that bypasses the gate-bias resistors
-     - power-down is the next work; not built yet
+     - a wake pulse from PD's falling edge (rhigh RC, 0.5 to 1.4 us) that bypasses RISO, the pair's and
+       the buffer's gate-bias rhigh and the tail reference's level shift, and ties GB to VBN; the bench
+       settles the bias at coarse steps and reads one 50 ns window at 2 us
+     - bench wakeup, rows wakeup_gain, pd_startup and pd_toggle (P): the gain at 2 us within 0.023 dB of
+       the settled mixer's at every corner (ss_cold the worst), the start-up from power-down and two
+       toggles within 0.0004 % of the operating point; without the bypass of RVB and the tie of GB the
+       bias alone took 3 us (E, design notes 57)
    * - RC5
      - a divider buffer cannot copy the specification's LO source into the quad within the power
      - medium

@@ -9,7 +9,7 @@
 # 1.08 V crossings (ff_hot_wcs, ff_hot_bcs) missed figures and are corners of
 # signoff/trabim.toml. Run (make crossings):
 #   signoff sim tests/cases/crossings.toml oppoint conversion gm ifbuf twotone \
-#     startup servo \
+#     startup servo powerdown wakeup \
 #     --corner ss_cold_bcs,tt_wcs,tt_bcs,ss_cold_132,tt_108
 include = "signoff/trabim.toml"
 

@@ -11,13 +11,15 @@ current into the quad's source nodes, so the switches and the rppd loads carry o
 leaves room for the load's drop at 1.08 V and eases commutation. Source followers buffer the IF into its
 load. From a 50 uA reference the bias sets the tails at their knee and a tail current that follows the
 rppd resistors' corner, so the loads' drop holds from corner to corner (section 6). There is no trim.
+A CMOS pin PD turns the mixer off, with IREF clamped to VDD so that the reference gives no current, and
+a wake pulse made inside the bias brings it back within 2 us of PD falling (section 7).
 
 The blocks, one subcircuit a file in `cells/`, are shown below; the transconductor, bleed sources and quad
 (trabim_core, with their coupling caps and bias resistors) are drawn by `layout/trabim_core.py`, DRC and
 LVS clean, and every figure of section 4 comes from the extracted core.
 
 ```
- IREF -> trabim_bias -> VBN VBNC VBP VBPC VRF VLO
+ IREF, PD -> trabim_bias -> VBN VBNC VBP VBPC VRF VLO; GP GN (wake switches); WKB PDI -> trabim_ifbuf
  LOP,LON -> trabim_quad (LO coupling, rhigh bias, 4 switches)     -> OP,ON -> trabim_load (rppd, C_IF)
  RFP,RFN -> trabim_gm (RF coupling, pair, tails, Rdeg) -> XP,XN <- trabim_bleed (cascoded PMOS)
  OP,ON -> trabim_ifbuf (coupled NMOS followers, sinks) -> IFP,IFN
@@ -29,12 +31,13 @@ The drawn core is 151 x 93 um (14,108 um2), with 778 fF of extracted wiring:
 
 ## 2. Pins
 
-The top cell `trabim` (`cells/trabim.spice`) has nine pins, listed here with their conditions.
+The top cell `trabim` (`cells/trabim.spice`) has ten pins, listed here with their conditions.
 
 | pin | kind | condition |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; VSS is the substrate |
-| IREF | current in | 50 uA from a reference tied to VDD, into an NMOS diode |
+| IREF | current in | 50 uA from a reference tied to VDD, into an NMOS diode through a PMOS switch; the pin sits 0.46 V or more under VDD in operation, and is clamped to VDD in power-down, so the source must be a mirror from VDD that gives no current at 0 V across it |
+| PD | CMOS in | power-down, high = off; driven rail to rail from VDD; threshold 0.55 to 0.68 V (section 7); tie low to run |
 | RFP, RFN | RF in | 2.44 GHz from a 100 ohm differential source; on-chip coupling caps (2.6 pF) |
 | LOP, LON | LO in | 2.42 GHz, 0.8 V peak-to-peak a side, 30 ps edges, through 50 ohm a side; on-chip coupling (120 fF) |
 | IFP, IFN | IF out | 20 MHz into 1 pF parallel with 10 kohm, differential |
@@ -56,30 +59,31 @@ The specification's conditions, and the corners at which every row is judged, ar
 
 ## 4. Results over corners
 
-The table gives each row of the specification at each corner, from the sign-off run of the revision
-after the corners (`make test`: `signoff run signoff/trabim.toml`, build/signoff/trabim/spec/values.csv),
-with the core extracted from its layout and the bias, loads and buffer as schematic. "Model" marks the
+The table gives each row of the specification at each corner, from run P, the sign-off run of the
+power-down work (`signoff run signoff/trabim.toml --only spec`, build/signoff/trabim/spec/values.csv; CI
+runs the same with the faults), with the core extracted from its layout and the bias, loads and buffer as
+schematic. "Model" marks the
 rows that the specification takes from the real-number model, whose parameters the bench `model`
 measures at the same corner; "extracted" marks the rows on the transistors.
 
 | row | limit | source | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs | state |
 |---|---|---|---|---|---|---|---|---|---|---|
-| conversion gain, dB | 10 to 17 | extracted | 12.16 | 11.19 | 12.75 | 12.68 | 11.03 | 10.84 | 10.54 | met |
-| IIP3, dBm | at least -8 | model | -6.33 | -7.19 | -7.49 | -6.69 | -7.11 | -7.17 | -6.94 | met |
-| input P1dB, dBm | at least -20 | model | -16.93 | -16.97 | -18.40 | -17.64 | -16.72 | -16.93 | -16.55 | met |
-| model's gain less the transistors', dB | at most 1 | model | 0.003 | 0.010 | 0.008 | 0.000 | 0.007 | 0.006 | 0.002 | met |
-| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | extracted | 58.55 | - | - | - | - | - | - | met |
+| conversion gain, dB | 10 to 17 | extracted | 12.16 | 11.19 | 12.75 | 12.68 | 11.03 | 10.84 | 10.53 | met |
+| IIP3, dBm | at least -8 | model | -6.32 | -7.18 | -7.48 | -6.68 | -7.10 | -7.17 | -6.93 | met |
+| input P1dB, dBm | at least -20 | model | -16.93 | -16.96 | -18.40 | -17.64 | -16.72 | -16.93 | -16.54 | met |
+| model's gain less the transistors', dB | at most 1 | model | 0.003 | 0.010 | 0.008 | 0.000 | 0.008 | 0.005 | 0.002 | met |
+| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | extracted | 59.64 | - | - | - | - | - | - | met |
 | supply power, reference included, mW | at most 9 | extracted | 5.61 | - | - | - | - | - | - | met |
-| DSB noise figure, an estimate, dB | at most 12 (stretch) | extracted | 7.41 | 8.47 | 6.65 | 6.39 | 7.90 | 8.70 | 8.26 | met, as an estimate |
+| DSB noise figure, an estimate, dB | at most 12 (stretch) | extracted | 7.41 | 8.48 | 6.66 | 6.39 | 7.91 | 8.70 | 8.26 | met, as an estimate |
 
 The transistors' own figures stand beside the model's in the same run, for the rows that the model
 carries, with the drawn core's transconductance (signoff/trabim_core.toml, one bound a resistor corner):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| two-tone IIP3 on transistors, dBm | -6.32 | -7.18 | -7.49 | -6.68 | -7.10 | -7.17 | -6.93 |
+| two-tone IIP3 on transistors, dBm | -6.32 | -7.17 | -7.48 | -6.67 | -7.10 | -7.17 | -6.92 |
 | IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.99 | 3.04 | 3.00 | 2.98 | 3.03 | 3.03 | 3.01 |
-| input P1dB on transistors, dBm | -15.58 | -17.05 | -16.80 | -15.78 | -16.82 | -17.00 | -16.45 |
+| input P1dB on transistors, dBm | -15.57 | -17.04 | -16.79 | -15.77 | -16.82 | -17.01 | -16.45 |
 | core transconductance, mS (at least 9.8; 11.7 with low loads) | 12.49 | 10.97 | 11.93 | 13.72 | 12.58 | 10.79 | 12.43 |
 
 The two-tone IIP3 on the extracted core at tt also has its own record, `doc/records/iip3_extracted.md`
@@ -95,7 +99,7 @@ the degeneration (36.7 ohm, gm Rdeg / 2 of about 0.35) holds down; the quad's co
 current that is large against the switches' 0.42 to 0.58 mA a pair, which the loads' DC drop sets at a
 given gain; and, at the hot 1.08 V corners, the on switch's headroom at the LO peaks, about 1.2 dB of IIP3
 for each 10 % of tail current (design notes, note 45). The worst intercept plus the least gain over the
-seven corners is 3.05 dB, against the 2.0 dB that the specification's -8 dBm and 10 dB need together; it
+seven corners is 3.05 dB in run P (-7.48 dBm at ss_cold, 10.53 dB at ff_hot_bcs), against the 2.0 dB that the specification's -8 dBm and 10 dB need together; it
 was 1.27 dB before the revision after the corners. The levers that brought it, in the design notes'
 order (section 6 of the notes; E exploration runs, S this sign-off):
 
@@ -106,8 +110,8 @@ order (section 6 of the notes; E exploration runs, S this sign-off):
 | and the tail current following 1/R_rppd, clamped (E) | 12.06 ff_hot_bcs | -9.05 ss_cold | 3.02 |
 | and degeneration from 11.4 to 36.7 ohm (S) | 10.54 ff_hot_bcs | -7.49 ss_cold | 3.05 |
 
-The transistors' input 1 dB point is -15.6 to -17.1 dBm, the model's -16.6 to -18.4 dBm (the model clips
-at the switch current and compresses earlier at tt and the cold corners, section 9). At ss_cold the IIP3
+The transistors' input 1 dB point is -15.6 to -17.0 dBm, the model's -16.5 to -18.4 dBm (the model clips
+at the switch current and compresses earlier at tt and the cold corners, section 10). At ss_cold the IIP3
 moves by 0.2 dB over -7 to +14 % of tail current (-7.63 to -7.40 dBm, E): the clamp that holds the cold
 corners under the trial's current costs 0.07 dB there.
 
@@ -119,14 +123,14 @@ a replica of the loads, carrying one tail unit's copy, drops 0.8 (VDD - S), S th
 source level. Both follow 1/R_rppd, so the loads' drop holds over the resistor corner: 0.36 to 0.42 V at
 crossing over the seven corners (0.30 to 0.39 V before the revision). The servo binds at the hot 1.08 V
 corners, the clamp at tt and the cold ones. The figures are bench `oppoint`'s at crossing (both LO
-phases at VLO), from the same sign-off run:
+phases at VLO), from run P:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
 |---|---|---|---|---|---|---|---|
 | I_R, uA | 50.0 | 44.4 | 40.1 | 50.7 | 53.2 | 44.5 | 53.3 |
 | I_R over 50 uA x 260 / rsh_rppd | 1.00 | 0.98 | 0.88 | 0.91 | 0.96 | 0.98 | 0.96 |
 | binding limb | clamp | servo | clamp | clamp | servo | servo | servo |
-| tail current from 30 I_R, % | +0.2 | +0.3 | -2.3 | -0.0 | +0.4 | +2.2 | +2.2 |
+| tail current from 30 I_R, % | +0.2 | +0.3 | -2.3 | -0.0 | +0.3 | +2.2 | +2.2 |
 | tail Vds less its Vdsat, mV | +5 | -0 | +3 | +11 | -3 | +7 | +4 |
 | bleed share b_eff | 0.644 | 0.637 | 0.636 | 0.651 | 0.637 | 0.643 | 0.643 |
 | loads' drop, V | 0.418 | 0.420 | 0.364 | 0.372 | 0.414 | 0.422 | 0.416 |
@@ -134,13 +138,49 @@ phases at VLO), from the same sign-off run:
 
 The stack at ss_hot, from the ground up: tail 0.159 V, pair at the lowest X 0.192 V, X ripple over an LO
 cycle 0.026 V, on switch at the highest X 0.282 V, loads 0.420 V, in all 1.08 V. Every bias device held
-saturated keeps at least 10 mV over PSP's vdss (MN5 at ss_hot_rlow); the replicas at the tail's knee and
+saturated keeps at least 9 mV over PSP's vdss (MN5 at ss_hot_rlow); the replicas at the tail's knee and
 the diodes stand apart (design notes 47 and 48). The bias starts from a supply ramp and from zero and off
-states within 1e-4 % at 20 us (bench startup); the servo's phase margin is 84 to 103 degrees (bench
+states within 1e-4 % at 20 us (bench startup); the servo's phase margin is 84 to 102 degrees (bench
 servo), the older bias loop's return ratio at most 0.071 (bench startup). Supply power at tt is 5.61 mW,
 the reference included.
 
-## 7. Noise figure
+## 7. Power-down and wake-up
+
+PD high turns every current of the mixer off. In the bias a PMOS clamps IREF to VDD, so that the
+reference's mirror sees no voltage across it and gives no current, the NMOS gate lines (tails, sinks,
+replicas, the pair's and the switches' bias) are pulled to VSS and the PMOS ones (bleed, its cascode, the
+clamp's and the feeder's mirrors) to VDD; the IF buffer's gates go to VSS with their bias resistors'
+supply opened, so that no follower leaks through its sink. When PD falls, a pulse of 0.5 to 1.4 us made
+from PD's edge by an rhigh RC closes switches across the gate-bias resistors (VRF, the pair's gates, the
+buffer's gates) and across the tail reference's level shift, and ties the cascode line GB to VBN, so the
+bias and the coupling caps settle while the pulse lasts; the switches are open in operation and are in
+every bench. The off current is read with RF and LO at rest (their pins are AC-coupled). The figures
+at every corner are from run P (section 4), benches powerdown and wakeup:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
+|---|---|---|---|---|---|---|---|
+| supply current with PD high, reference included, uA (at most 1 at tt, 10 hot) | 0.054 | 0.131 | 0.0005 | 0.021 | 0.132 | 1.90 | 1.94 |
+| PD threshold, V (supply current at half, PD swept up) | 0.622 | 0.557 | 0.548 | 0.683 | 0.557 | 0.567 | 0.567 |
+| farthest gate line from its off rail with PD high, mV (at most 20) | 0.3 | 0.7 | 8.4 | 3.5 | 0.7 | 3.4 | 3.4 |
+| power-down entry, PD rising to under 10 uA, ns | 93 | 143 | 103 | 62 | 143 | 128 | 106 |
+| wake pulse, PD falling to WK through 0.5 V, us | 0.86 | 1.03 | 1.36 | 0.68 | 0.62 | 1.03 | 0.51 |
+| conversion gain 2 us after PD falls, dB | 12.165 | 11.203 | 12.769 | 12.677 | 11.029 | 10.859 | 10.530 |
+| the same less the settled mixer's, dB (at most 0.5) | 0.005 | 0.016 | 0.023 | 0.001 | 0.001 | 0.020 | 0.001 |
+
+The gain is read in one 50 ns window at 2 us after PD falls, RF and LO starting 5 ns before it, against
+bench conversion's measure of the settled mixer in the same deck. From the power-down state the tail
+current at 10 us is within 0.0004 % of its operating point, and PD held high twice for 5 us leaves it
+within 0.0004 % and every bias node within 0.005 mV (rows pd_startup and pd_toggle): the loops' rows,
+read at the operating point, hold after power-down. The timing an integrator needs:
+
+| event | time |
+|---|---|
+| PD rises: supply current under 10 uA | at most 143 ns |
+| PD falls: conversion gain within 0.5 dB of its settled value | 2 us (read there: within 0.023 dB) |
+| PD held high before it falls again | 5 us as tested; a shorter power-down charges the pulse's delay only in part and shortens the pulse (not measured) |
+| VDD rises with PD low | no wake pulse: the bias starts by its start-up paths, within 1 % 0.5 us after a 5 us supply ramp ends and 3.3 us after a start from zero with VDD up, at tt (bench startup, run P); hold PD high while VDD rises and release it to wake within 2 us |
+
+## 8. Noise figure
 
 The noise figure is an estimate, not a measurement of a noisy transient: bench `noise` runs .noise on the
 RF side at 2.44 GHz and on the loads and buffer at 20 MHz, with the switches held at crossing and fully
@@ -149,7 +189,7 @@ double-sideband, against the specification's stretch bound of 12 dB (run `make t
 above the design before the revision after the corners, which had 11.4 ohm of degeneration where this one
 has 36.7.
 
-## 8. Curves
+## 9. Curves
 
 The compression curve of the model at every corner, from `make model-sweeps` (parameters from block
 benches on the extracted core, `doc/records/model_sweeps.md`):
@@ -169,7 +209,7 @@ the LO peak:
 
 The plots are drawn by `doc/plots.py` (`make plots`) from the records' CSV files.
 
-## 9. The model
+## 10. The model
 
 `model/trabim_model.sv` is real-number SystemVerilog stepped at 1 ps, for chip simulations; it runs under
 Icarus Verilog and Verilator, and `make model-test` runs its self-checking bench under both. In the order
@@ -185,14 +225,15 @@ note 37). The model's conversion ran 400 to 600 times faster than the transistor
 before the revision, run_time_ratio 0.0024 and 0.0017 in two runs; the ratio moves with the machine's
 load).
 
-## 10. Known limitations
+## 11. Known limitations
 
 - The quad-source node carries 381 to 397 fF after extraction (plan: 150 fF), its pole 5.5 to 6.3 GHz;
   half of its wiring would buy about 0.2 dB of gain at the least-gain corner (design notes, note 51).
 - The bias's PMOS side has thin room at ss_hot_rlow (85 C, 1.08 V, low resistors): the bleed sources
-  and the VBPC sink share 18 mV over PSP's vdss (+17 and +10 mV).
+  and the VBPC sink share 27 mV over PSP's vdss (+17 and +9 mV, MP1 and MN5).
 - The tail current follows the reference within -2.3 to +2.2 %, and at the cold corners the clamp runs
   9 to 12 % under 50 uA x 260 / rsh_rppd (section 6).
-- Only the core is drawn: the bias, loads and buffer are simulated as schematic, and their wiring is not
-  in the figures.
-- The model's P1dB is pessimistic by up to 1.9 dB at the cold corners (section 9).
+- Only the core is drawn: the bias (with the power-down logic and switches), loads and buffer are
+  simulated as schematic, and their wiring is not in the figures.
+- The wake pulse is an rhigh RC, 0.51 to 1.36 us over the corners (section 7).
+- The model's P1dB is pessimistic by up to 1.9 dB at the cold corners (section 10).

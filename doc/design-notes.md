@@ -483,3 +483,68 @@ conversion gain over the seven corners; the table gives each lever's yield in or
 56. **The bleed sweep's point with no bleed fails** (make bleed-sweep). With all the tail current in the
     switches and loads the mixer is crushed, and the model's input sweep finds no 1 dB point by 0 dBm; its
     bench stops, and the record shows the point as failed; the other seven points are in the record.
+
+## 7. Power-down and wake-up
+
+The plan's section "Beyond the specification", item 1, with reviews RC3 and RC4. "P" is the sign-off
+run of this work (`signoff run` on signoff/trabim_core.toml, and on signoff/trabim.toml with `--only
+spec`); "E" are runs of `signoff sim` and of scratch decks on the working cells, seven corners unless a
+corner is named.
+
+57. **The first wake-up did not start the bias within 2 us.** First cut: the PD switches, and a wake pulse
+    (0.55 us) across RISO, the pair's gate-bias rhigh and the buffer's. From the power-down state at tt,
+    GB rose through MST alone (0.05 V at 0.2 us, 0.36 V only at 0.8 us), VBNC came up after the pulse had
+    ended, and VRF crept up through RISO: 0.65 V of 0.72 at 2 us, the loads' node still at VDD at 1.5 us
+    (E). Cause: in the zero state MN2's gate GB is low, so I_R reaches VBN only through RVB (3 uA at
+    ss_cold), and MST, with VBN near 0.35 V, gives GB a few uA into about 4 pF. Fix: the pulse also shorts
+    RVB (I_R straight into VBN) and ties GB to VBN, so that MN2 conducts as VBN rises; the bias stands
+    within 0.2 us at ss_cold, and the tail current at 2 us is within 0.5 % of its value at 4 us at every
+    corner (E). The pulse is rhigh's RC, 0.5 Mohm and 2 pF, 0.51 us at ff_hot_bcs to 1.36 us at ss_cold
+    (P): long enough for the bias, the gates and the loads' drop under the buffer's held gates, short
+    enough to end well before 2 us. The plan's few hundred ns would end at ss_cold before the tail current
+    runs: 0.25 mA of 1.18 mA 0.5 us after PD falls (E).
+58. **The off current was 11.9 uA at the fast hot corners.** With PD high at ff_hot_bcs (E): each IF
+    buffer's sink (160 um at Vgs = 0) leaked 3.4 uA from VDD through MC and MF, whose gates sat at VDD
+    through RB, and MN5, the VBPC sink, leaked 3.3 uA from VBPC's pull-up. Fix: RB's supply end through a
+    PMOS that opens in power-down and the buffer's gates pulled to VSS, so three devices stand off in
+    series; MN5 and its diode MW on source switches at MN5's 4:1, so that the switches' drop cancels in
+    the mirror's ratio. The drop itself comes off MN5's Vds: at 8 um MZ7 took 3 mV of its margin at
+    ss_hot_rlow (dr7_bias_margin 7.0 mV, E), at 32 um under 1 mV (9.3 mV). 1.94 uA at most at the fast hot
+    corners, 0.05 uA at tt (P).
+59. **The PD threshold sat at 0.35 V.** The first cut drove the IREF switch MIR from the pin itself; it
+    opens once PD comes within |Vtp| of IREF's 0.7 V, well before the inverter turns, and the pull-downs
+    too began to conduct below the inverter's threshold. Fix: all of them take PDI, the pin's level
+    restored by two inverters, and the buffer takes PDI as well; the threshold is 0.55 to 0.68 V over the
+    corners (P, bench powerdown's DC sweep).
+60. **A wake-up read at coarse steps was 0.33 dB off.** Bench wakeup lets the bias settle at steps of up
+    to 10 ns; with the RF and LO started at 1.995 us and no limit on the steps after it, the window read
+    11.83 dB against 12.16 dB settled at tt, from the steps alone (E). A source on its own node with a
+    breakpoint every 5 ps from 1.995 us holds the window's steps: 12.164 dB against 12.161 dB, in 51 s for
+    that run; breakpoints every 2 ps cost 120 s for the same figure within 0.002 dB.
+61. **Where the wake switches sit.** The switches across the pair's gate-bias rhigh are in the bias, wired
+    at the top to the core's ports GP and GN, so that the drawn core is untouched; the buffer's are in the
+    buffer. Each is one device: NMOS at VBN's level (0.26 to 0.45 V), where it conducts from 0 V up; PMOS
+    at VRF's (0.65 to 0.77 V), where it conducts once the node passes about 0.5 V and RISO and the rhigh
+    carry the climb below it; PMOS at the buffer's gates, whose source is VDD. The first cut's
+    transmission gates (with a NOR for the pulse) read the wake-up gain within 0.005 dB of these at every
+    corner (E). In operation the PMOS switches have one level at both ends and the NMOS ones sit off with
+    their gates at VSS, so they add their off capacitance and no current; the conversion gain at tt moved
+    by -0.002 dB with all of them in place (E). The floor plan of the drawn bias must put the pair's
+    switches beside the core's gate-bias ends.
+62. **The power-down devices cost simulation time.** The first cut added 43 devices (transmission gates, a
+    pull-down or pull-up on every bias node, a NOR for the pulse), and every bench ran 62 % longer:
+    conversion at tt 34.9 s against 21.6 s, the same 30,491 time points, so the cost is the devices'
+    evaluation. Single-device switches, a NAND for the pulse, and pulls only on gate lines that would
+    otherwise float or leak (ir, VBN, GB, VBNC, VLO, vw, vs; mpd, vq, VBP, VBPC) left 35, for +31 % (E).
+    The gate-level row of bench powerdown holds the choice: without their pulls, vq and GB sat 18 to 130
+    mV from their rails and vw rose to VDD.
+63. **The IREF switch took 0.1 V of the reference's room.** MIR, in series with IREF's diode, put the pin
+    at 0.70 V at ss_cold, 0.38 V under VDD for the reference's PMOS mirror (rc3_iref_headroom, E). Its
+    n-well on VDD gave it 0.38 V of back bias; with the well on IREF and 20 um, the pin sits 0.46 V under
+    VDD at least (P).
+64. **Bench slips that a read-only review found.** Bench powerdown's threshold measure compared the swept
+    current with a one-point vector, which ngspice reads as a second waveform; a WHEN measure in bench
+    wakeup took `from`, which WHEN ignores (it held only because the current was under 10 uA before PD
+    rose); and the loops over nodes used `meas`, which keeps an old value when it fails. The threshold now
+    compares with a number, the entry time uses `td`, and the loops read each vector's last point. The
+    gate-level check gained GLP, GLN, oa, WK, WKB and PDI.
