@@ -9,7 +9,7 @@ This table is the project's record of the reviews of the plan: the first review 
 second review's three cases, the review of the revision after the first cut (RV1 to RV6), one finding
 of the project's own after the build (B1), and the two reviews of the revision after the corners (RC1
 to RC9). Each finding has its failing case, its severity, the fix or the reason for none, and the run
-that covers it. Figures name one of six runs:
+that covers it. Figures name one of seven runs:
 
 - **P**: the sign-off run of the power-down work (``signoff run`` on ``signoff/trabim_core.toml``, and
   on ``signoff/trabim.toml`` with ``--only spec``), the same build as S with the PD pin, its switches and
@@ -25,6 +25,8 @@ that covers it. Figures name one of six runs:
 - **S0**: the sign-off run at the close of the corners work, all schematic, with the plan's wiring
   estimates (20 fF on each X node, 30 fF on each load node, 15 fF on each LO gate net) and degeneration
   of 20 ohm; its figures stand in the design notes, note 32.
+- **XP**: the crossings run on the build of P, with benches powerdown and wakeup added (design notes,
+  note 65).
 - **X**: the crossings run, ``make crossings`` (``signoff sim tests/cases/crossings.toml oppoint
   conversion gm ifbuf twotone startup servo``) at ss_cold_bcs, tt_wcs, tt_bcs, ss_cold_132 (1.32 V at
   -40 C) and tt_108 (1.08 V at 27 C), on the extracted core of S.
@@ -286,7 +288,8 @@ quadrature LO divider, whose work is still to come.
      - bench powerdown, rows pd_current_typical, pd_current_hot, pd_current and pd_gate_levels (P):
        0.054 uA at tt, 1.94 uA at most at the hot corners, every gate line within 8.4 mV of its
        off rail; the off current at ff_hot_bcs was 11.9 uA before the buffer's and MN5's leakage paths
-       were cut (E, design notes 58)
+       were cut (E, design notes 58); the IREF pin 0.46 V under VDD at least (rc3_iref_headroom, P);
+       crossings (XP): 0.054 uA at most, the gate lines within 16 mV
    * - RC4
      - the wake-up misses 2 us at ss_cold through the rhigh gate bias
      - medium
@@ -296,7 +299,8 @@ quadrature LO divider, whose work is still to come.
      - bench wakeup, rows wakeup_gain, pd_startup and pd_toggle (P): the gain at 2 us within 0.023 dB of
        the settled mixer's at every corner (ss_cold the worst), the start-up from power-down and two
        toggles within 0.0004 % of the operating point; without the bypass of RVB and the tie of GB the
-       bias alone took 3 us (E, design notes 57)
+       bias alone took 3 us (E, design notes 57); crossings (XP): within 0.013 dB; the planted fault
+       pd_polarity (PD inverted in the bias) must fail conversion_gain: -109.8 dB at tt (E)
    * - RC5
      - a divider buffer cannot copy the specification's LO source into the quad within the power
      - medium

@@ -101,8 +101,8 @@ locked iip3 and p1db rows are the model's (bench model: block benches at the cor
 test`. The bias's servo has its own bench, servo (its return ratio by double injection); bench startup
 starts both of the bias's loops from a supply ramp, a zero and an off state. Bench powerdown reads the off
 current from a transient with PD high, IREF fed by a PMOS mirror from VDD, and the gate lines' levels;
-bench wakeup reads the gain in one 50 ns window 2 us after PD falls (the bias settled at steps of up to 10
-ns, RF and LO started 5 ns before the window), the start-up from power-down and two toggles of PD; the
+bench wakeup reads the gain in one 50 ns window 2 us after PD falls (the bias settled at steps of up to
+10 ns, RF and LO started 5 ns before the window), the start-up from power-down and two toggles of PD; the
 datasheet's section 7 gives PD's timing. The review table with the runs behind each finding is
 `doc/design_review.rst`; the design failures met on the way and each lever's yield are in
 `doc/design-notes.md`.
@@ -139,24 +139,24 @@ core at tt), `make model-sweeps` (the model's compression and gain against LO am
 ## Repository
 
 - `cells/` one subcircuit a file: trabim_bias, trabim_gm, trabim_bleed, trabim_quad, trabim_core (gm +
-  bleed + quad), trabim_load, trabim_ifbuf and the top trabim; each device carries the reason for its size.
+  bleed + quad), trabim_load, trabim_ifbuf and the top trabim; each device carries the reason for its
+  size.
 - `benches/` plain ngspice decks: conversion, compression, twotone, lo_feedthrough, power, noise, and the
   review's oppoint, gm, gainloss, ifbuf, startup (the bias loop) and servo (the reference's servo, run by
   `servo.py`, which breaks the loop at MPS's gate in the corner's netlist); powerdown and wakeup (the PD
-  pin); `lo_source.spice` (the
-  specification's LO) and `trabim_open.spice` (the top with VLOP/VLON brought out, for block benches);
-  `layout_rules.py` (LU.b and the wide-metal spacing counted on the GDS), `model.py` (the model's command
-  bench), and the record scripts `record_iip3.py`, `model_sweeps.py` and `bleed_sweep.py`.
+  pin); `lo_source.spice` (the specification's LO) and `trabim_open.spice` (the top with VLOP/VLON brought
+  out, for block benches); `layout_rules.py` (LU.b and the wide-metal spacing counted on the GDS),
+  `model.py` (the model's command bench), and the record scripts `record_iip3.py`, `model_sweeps.py` and
+  `bleed_sweep.py`.
 - `model/` the real-number SystemVerilog model, its self-checking bench and `run_model.sh`.
 - `layout/` the core's layout script, the rewrite of its extraction (`extracted_core.py`) and the PNG
   renderer.
-- `signoff/` the configurations (`trabim.toml` the mixer's rows, kind models; `trabim_core.toml` the
-  drawn core's DRC, LVS, own row and layout rules, kind analog), the locked limits and the list of open
-  items.
+- `signoff/` the configurations (`trabim.toml` the mixer's rows, kind models; `trabim_core.toml` the drawn
+  core's DRC, LVS, own row and layout rules, kind analog), the locked limits and the list of open items.
 - `tests/faults/` planted faults (patches that signoff applies to a copy): the LO phases swapped, one
   bleed source block too many, a gate strap of the quad drawn to the wrong phase, PD's polarity inverted
-  in the bias; `tests/cases/crossings.toml`,
-  the crossed corners run once outside CI, `make_rule_cases.py`, the layouts that test the rules
-  script, and `model_params_tt.txt`, the model self-test's parameters.
-- `doc/` datasheet, review table, design notes, the layout's picture and the curves (drawn by
-  `plots.py`), and `records/` (the make targets' results).
+  in the bias; `tests/cases/crossings.toml`, the crossed corners run once outside CI,
+  `make_rule_cases.py`, the layouts that test the rules script, and `model_params_tt.txt`, the model
+  self-test's parameters.
+- `doc/` datasheet, review table, design notes, the layout's picture and the curves (drawn by `plots.py`),
+  and `records/` (the make targets' results).

@@ -548,3 +548,19 @@ corner is named.
     rose); and the loops over nodes used `meas`, which keeps an old value when it fails. The threshold now
     compares with a number, the entry time uses `td`, and the loops read each vector's last point. The
     gate-level check gained GLP, GLN, oa, WK, WKB and PDI.
+65. **The crossings with the PD pin** (`make crossings`, now with benches powerdown and wakeup; extracted
+    core, on the build of run P). Gain, IIP3, start-up and the servo's margin read as in note 54 (the same
+    two rows miss there for the same reasons: the clamp step at tt_108 and I_R at tt_wcs, rows held at
+    other corners). The power-down rows hold at every crossing; the OTA's diode node oa, which has no
+    pull of its own, is the farthest gate line from its rail, 16 mV at ss_cold_132 (20 mV allowed).
+
+    | figure | ss_cold_bcs | tt_wcs | tt_bcs | ss_cold_132 | tt_108 |
+    |---|---|---|---|---|---|
+    | conversion gain, dB | 12.27 | 12.34 | 11.89 | 13.44 | 11.73 |
+    | two-tone IIP3, dBm | -7.48 | -6.30 | -6.37 | -7.06 | -6.92 |
+    | supply current with PD high, uA | 0.0005 | 0.054 | 0.054 | 0.0013 | 0.050 |
+    | farthest gate line from its rail with PD high, mV | 8.4 | 0.3 | 0.3 | 16 | 0.2 |
+    | PD threshold, V | 0.548 | 0.622 | 0.622 | 0.677 | 0.558 |
+    | wake pulse, us | 0.67 | 1.18 | 0.58 | 1.36 | 0.85 |
+    | gain 2 us after PD falls less settled, dB | 0.000 | 0.013 | 0.000 | 0.006 | 0.007 |
+    | IREF pin under VDD, V | 0.461 | 0.669 | 0.669 | 0.701 | 0.549 |
