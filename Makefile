@@ -57,9 +57,13 @@ demo: layout
 	  --corner tt
 
 # The whole sign-off; it ends SIGNOFF OPEN while items on signoff/pending stay open, and fails otherwise.
+# signoff shares -j equally among the planted faults: at one job a core the model bench's fault runs
+# two corners at a time for over 20 minutes while the other faults' cores idle. Three jobs a core keep
+# every core busy; the figures do not change.
+JOBS ?= $(shell echo $$((3 * $$(nproc))))
 test: layout model-test
 	$(SIGNOFF) run $(CORE)
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 	@echo "== signoff/pending: what is not built or not met yet =="
 	@cat signoff/pending
 

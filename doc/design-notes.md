@@ -564,3 +564,10 @@ corner is named.
     | wake pulse, us | 0.67 | 1.18 | 0.58 | 1.36 | 0.85 |
     | gain 2 us after PD falls less settled, dB | 0.000 | 0.013 | 0.000 | 0.006 | 0.007 |
     | IREF pin under VDD, V | 0.461 | 0.669 | 0.669 | 0.701 | 0.549 |
+66. **CI took 39 minutes.** `.ci/run` on a clean clone of this work's first commit: 2342 s, of which the
+    mixer's spec rows 939 s and its faults 1365 s. signoff shares -j equally among a configuration's
+    planted faults: at 8 on 8 cores each of the three got two jobs, and the bleed fault's model bench
+    (5.7 min a corner, 31 % longer with the power-down devices, note 62) ran two corners at a time in
+    four rounds, while the two short faults ended after 2.3 min and left six cores idle. make test now
+    runs the mixer's sign-off at three jobs a core (JOBS, -j 24 on 8 cores), which keeps every core
+    busy through the faults; the figures are the same.
