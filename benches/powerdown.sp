@@ -79,6 +79,10 @@ set s_gate = $&pd_gate_off_mv
 *---- PD threshold ------------------------------------------------------------
 dc vpd 0 $s_vdd 5m
 let isup = -i(vdd)
+* at PD = 0 the mixer runs (4.7 mA at tt), or the sweep reads nothing
+if isup[0] < 1m
+  echo "ERROR: the DC sweep starts with the mixer off at PD = 0"
+end
 let ihalf = isup[0]/2
 set s_half = $&ihalf
 meas dc pd_threshold_v when isup=$s_half fall=1

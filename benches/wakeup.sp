@@ -102,6 +102,10 @@ op
 let ioff_op_ua = -i(vdd)*1e6
 let vbn_pd_v   = v(xdut.vbn)
 print ioff_op_ua vbn_pd_v
+* the run starts from power-down, or it reads nothing
+if ioff_op_ua > 100
+  echo "ERROR: the operating point with PD high is not the power-down state"
+end
 save v(ifc) v(ifs) v(rfc) v(rfs) xdut.xbias.wk @n.xdut.xcore.xgm.xmt1.nsg13_lv_nmos[ids]
 tran 2p 2.05u 0 10n
 meas tran w_ific integ v(ifc) from=2.0u to=2.05u
@@ -114,6 +118,9 @@ meas tran tail_1u_ma   find it_ma at=1u
 meas tran tail_lo_ma   find it_ma at=1.995u
 * the wake pulse's end, WK through 0.5 V
 meas tran wake_pulse_s when v(xdut.xbias.wk)=0.5 fall=1
+if wake_pulse_s > 1.995u
+  echo "ERROR: the wake pulse lasts into the window"
+end
 let w_vif = 2/50n*sqrt(w_ific^2 + w_ifis^2)
 let w_vrf = 2/50n*sqrt(w_rfic^2 + w_rfis^2)
 let cg_wake_db = 20*log10(w_vif/w_vrf)

@@ -19,7 +19,8 @@
 .subckt trabim_bias VDD VSS IREF PD VBN VBNC VBP VBPC VRF VLO GP GN WKB PDI
 
 *---- I_cl: V_cl across rppd --------------------------------------------------
-* IREF switch, on in operation; well on IREF: no body effect
+* IREF switch, on in operation; well on IREF: no body effect,
+* 20 um: under 0.1 V at 50 uA
 xmir  ir    PDI   IREF  IREF sg13_lv_pmos  w=20u    l=0.13u ng=4
 * IREF diode D, 12.5 uA/um
 xmd   ir    ir    VSS   VSS  sg13_lv_nmos  w=4u     l=0.5u  ng=2
@@ -158,15 +159,15 @@ xclo  VLO   VSS   cap_cmim                  w=36u    l=36u
 xcbn  VBN   VSS   cap_cmim                  w=36u    l=36u
 
 *---- power-down: PD high = off -----------------------------------------------
-* PD inverter, threshold near VDD/2
+* PD inverter, threshold near VDD/2; minimum logic sizes, P twice N
 xmi1  pdb   PD    VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
 xmi2  pdb   PD    VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
 * PDI, PD restored: switches, delay, buffer
 xmi3  PDI   pdb   VSS   VSS  sg13_lv_nmos  w=0.5u   l=0.13u ng=1
 xmi4  PDI   pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
-* IREF clamp: the reference returns to VDD
+* IREF clamp to VDD: the reference's mirror sees 0 V; carries no current
 xmzr  IREF  pdb   VDD   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
-* NMOS gates to VSS
+* NMOS gates to VSS; 1u/0.5u: nA of leakage in operation, 0.1 us to pull
 xmz1  ir    PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
 xmz2  VBN   PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
 xmz3  VBNC  PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
@@ -175,7 +176,7 @@ xmz5  vw    PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
 xmz6  gb    PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
 * MPS's gate low: vs starts low
 xmz9  vs    PDI   VSS   VSS  sg13_lv_nmos  w=1u     l=0.5u  ng=1
-* PMOS gates to VDD
+* PMOS gates to VDD, the same size
 xmy1  mpd   pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
 xmy2  VBP   pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
 xmy3  VBPC  pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
@@ -184,7 +185,7 @@ xmy4  vq    pdb   VDD   VDD  sg13_lv_pmos  w=1u     l=0.5u  ng=1
 * diode node oa settles at VSS, and RA/RB hold s1 near VDD.
 
 *---- wake pulse: WKB low 0.5 to 1.4 us after PD falls ------------------------
-* delay, 0.5 Mohm and 2 pF
+* delay, 0.5 Mohm and 2 pF: 0.7 RC sets the pulse
 xrwd  PDI   pd2   VSS   rhigh               w=0.5u   l=186u
 xcwd  pd2   VSS   cap_cmim                  w=36u    l=36u
 * WKB = NAND(pdb, delayed PDI)
@@ -198,11 +199,12 @@ xmi6  wk    WKB   VDD   VDD  sg13_lv_pmos  w=1u     l=0.13u ng=1
 * The pulse is rhigh's RC: 0.51 us at ff_hot_bcs, 1.36 us at ss_cold.
 
 *---- wake switches, open in operation ----------------------------------------
-* NMOS at VBN's level: across RVB, I_R straight into VBN
+* NMOS at VBN's level, 1u: a few kohm against RVB's 0.3 Mohm
+* across RVB: I_R straight into VBN
 xmk1  dn    wk    VBN   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
 * GB to VBN: MN2 conducts as VBN rises
 xmk2  gb    wk    VBN   VSS  sg13_lv_nmos  w=1u     l=0.13u ng=1
-* PMOS at VRF's level: across RISO
+* PMOS at VRF's level: across RISO; 2u: 2 kohm on 7 pF, 15 ns
 xmk3  VBNC  WKB   VRF   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1
 * across the pair's gate-bias rhigh
 xmk4  GP    WKB   VRF   VDD  sg13_lv_pmos  w=2u     l=0.13u ng=1

@@ -18,12 +18,12 @@ xccn  GN    ON    cap_cmim                  w=63.2u  l=63.2u
 * 80 kohm to VDD through MRB, corner 0.33 MHz
 xrbp  GP    rb    VSS   rhigh               w=1u     l=54u
 xrbn  GN    rb    VSS   rhigh               w=1u     l=54u
-* their supply switch, open in power-down
+* their supply switch, open in power-down; no DC current in operation
 xmrb  rb    PD    VDD   VDD   sg13_lv_pmos  w=1u     l=0.5u   ng=1
-* power-down: gates low, followers off
+* power-down: gates low, followers off; 1u/0.5u, little leakage
 xmzp  GP    PD    VSS   VSS   sg13_lv_nmos  w=1u     l=0.5u   ng=1
 xmzn  GN    PD    VSS   VSS   sg13_lv_nmos  w=1u     l=0.5u   ng=1
-* wake switches across them, open in operation
+* wake switches across them, open in operation; 2u: 12 ns on 6 pF
 xmkp  GP    WKB   VDD   VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 xmkn  GN    WKB   VDD   VDD   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 

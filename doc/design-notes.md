@@ -547,7 +547,10 @@ corner is named.
     wakeup took `from`, which WHEN ignores (it held only because the current was under 10 uA before PD
     rose); and the loops over nodes used `meas`, which keeps an old value when it fails. The threshold now
     compares with a number, the entry time uses `td`, and the loops read each vector's last point. The
-    gate-level check gained GLP, GLN, oa, WK, WKB and PDI.
+    gate-level check gained GLP, GLN, oa, WK, WKB and PDI. A second reading of the diff added checks
+    that void a run whose premise fails: bench wakeup's operating point must be the power-down state
+    (under 100 uA) and its pulse must end before the window; bench powerdown's sweep must start with the
+    mixer on (over 1 mA at PD = 0).
 65. **The crossings with the PD pin** (`make crossings`, now with benches powerdown and wakeup; extracted
     core, on the build of run P). Gain, IIP3, start-up and the servo's margin read as in note 54 (the same
     two rows miss there for the same reasons: the clamp step at tt_108 and I_R at tt_wcs, rows held at
