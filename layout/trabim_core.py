@@ -2,141 +2,17 @@
 # trabim_core.py   transconductor, bleed sources and quad, drawn
 # ------------------------------------------------------------------------------
 # Places the kit's PCells (SG13_dev) at fixed coordinates and wires them with
-# explicit shapes. Units um, origin on the axis of symmetry (x = 0), VSS at the
-# bottom, VDD at the top. Run: $PYTHON_EXE layout/trabim_core.py [OUT.gds]
-import atexit
+# explicit shapes (layout/draw.py). Units um, origin on the axis of symmetry
+# (x = 0), VSS at the bottom, VDD at the top.
+# Run: $PYTHON_EXE layout/trabim_core.py [OUT.gds]
 import os
-import shutil
 import sys
-import tempfile
 
-KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
-os.environ.setdefault("KLAYOUT_PATH", KLAYOUT)
-import klayout.db as pya  # noqa: E402
-
-sys.modules.setdefault("pya", pya)
-sys.path += [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python/pycell4klayout-api/source/python")]
-# The kit's PCell library writes its modules under fixed names in the temp
-# folder and deletes them: two layouts built at once must not share it.
-tempfile.tempdir = tempfile.mkdtemp(prefix="trabim_pcells_")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (rect, label, pcell, via, mos, gate_bar, strip_via, track, vtrack,  # noqa: E402
+                  ptap, ntap, dummy, start, write)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/trabim_core.gds"
-
-# ---- layers ------------------------------------------------------------------
-LY = pya.Layout()
-LY.technology_name = "sg13g2"
-LY.dbu = 0.001
-TOP = LY.create_cell("trabim_core")
-NUM = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
-       "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
-       "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-VIAS = ["via1", "via2", "via3", "via4"]
-
-
-def g(v):
-    """On the 5 nm grid."""
-    return round(v / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = pya.DBox(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2)))
-    TOP.shapes(LY.layer(*NUM[layer])).insert(box)
-
-
-def label(layer, x, y, net):
-    TOP.shapes(LY.layer(*TEXT[layer])).insert(pya.DText(net, pya.DTrans(g(x), g(y))))
-
-
-def pcell(name, x, y, mirror=False, **params):
-    """A kit PCell with its origin at (x, y); mirror flips it about the y axis."""
-    cell = LY.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
-    trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(g(x), g(y)))
-    TOP.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    return cell
-
-
-# ---- vias --------------------------------------------------------------------
-def via(x, y, lo, hi, nx=1, ny=1):
-    """Via stack from metal lo to metal hi at (x, y), nx by ny cuts, 0.05 um
-    enclosure all round; pads of 0.4 um on the metals between."""
-    a, p = 0.19, 0.41
-    w, h = a + (nx - 1) * p, a + (ny - 1) * p
-    i0, i1 = METALS.index(lo), METALS.index(hi)
-    for k in range(i0, i1):
-        for i in range(nx):
-            for j in range(ny):
-                cx, cy = x - w / 2 + i * p, y - h / 2 + j * p
-                rect(VIAS[k], cx, cy, cx + a, cy + a)
-    for k in range(i0, i1 + 1):
-        e = 0.05 if k in (i0, i1) else max(0.05, (0.4 - min(w, h)) / 2)
-        rect(METALS[k], x - w / 2 - e, y - h / 2 - e, x + w / 2 + e, y + h / 2 + e)
-
-
-# ---- MOS ---------------------------------------------------------------------
-def mos(kind, x, y, w, l, ng):
-    """An nmos or pmos PCell of ng fingers w um each, active from (x, y).
-    Returns the x of each S/D strip (left to right) and of each gate."""
-    pcell(kind, x, y, w=f"{w * ng:.3f}u", l=f"{l}u", ng=ng)
-    pitch = l + 0.38
-    strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
-    gates = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
-    return strips, gates
-
-
-def gate_bar(gates, l, ya, up=True):
-    """Poly bar joining the gates beyond the active edge ya, a contact on each
-    gate and a Metal1 bar over them. Returns the Metal1 bar's centre y."""
-    s = 1 if up else -1
-    y0, y1 = ya + s * 0.18, ya + s * 0.48
-    rect("poly", min(gates) - l / 2 - 0.09, y0, max(gates) + l / 2 + 0.09, y1)
-    yc = ya + s * 0.33
-    for gx in gates:
-        rect("cont", gx - 0.08, yc - 0.08, gx + 0.08, yc + 0.08)
-    rect("m1", min(gates) - 0.08, yc - 0.13, max(gates) + 0.08, yc + 0.13)
-    return yc
-
-
-def strip_via(xs, y, hi="m2"):
-    """Via from a 0.16 um S/D strip up to metal hi at height y."""
-    rect("m1", xs - 0.105, y - 0.145, xs + 0.105, y + 0.145)
-    rect("via1", xs - 0.095, y - 0.095, xs + 0.095, y + 0.095)
-    if hi != "m2":
-        via(xs, y, "m2", hi)
-
-
-def track(layer, x1, x2, y, h=0.3):
-    """Horizontal wire of height h centred on y."""
-    rect(layer, x1, y - h / 2, x2, y + h / 2)
-
-
-def vtrack(layer, x, y1, y2, w=0.3):
-    """Vertical wire of width w centred on x."""
-    rect(layer, x - w / 2, y1, x + w / 2, y2)
-
-
-def ptap(x1, y1, x2, y2):
-    """Substrate tie (VSS) strip."""
-    pcell("ptap1", x1, y1, w=f"{g(x2 - x1):.3f}u", l=f"{g(y2 - y1):.3f}u")
-
-
-def ntap(x1, y1, x2, y2):
-    """Well tie (VDD) strip."""
-    pcell("ntap1", x1, y1, w=f"{g(x2 - x1):.3f}u", l=f"{g(y2 - y1):.3f}u")
-
-
-def dummy(kind, x, y, w, l, ng=2):
-    """Dummy fingers: strips and gates joined on Metal1 above the active.
-    Returns the Metal1 bar's span (x1, x2, y)."""
-    strips, gates = mos(kind, x, y, w, l, ng)
-    yc = gate_bar(gates, l, y + w)
-    for xs in strips:
-        rect("m1", xs - 0.08, y + w - 0.1, xs + 0.08, yc + 0.13)
-    rect("m1", strips[0] - 0.08, yc - 0.13, strips[-1] + 0.08, yc + 0.13)
-    return strips[0] - 0.08, strips[-1] + 0.08, yc
 
 
 # ---- quad --------------------------------------------------------------------
@@ -551,7 +427,6 @@ def core():
 
 
 if __name__ == "__main__":
+    start("trabim_core")
     core()
-    os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-    LY.write(OUT)
-    print(f"wrote {OUT}")
+    write(OUT)
