@@ -42,7 +42,7 @@ gds: check-tools
 # device's fingers merged into one ng-finger device under its schematic name, for the benches.
 layout: gds
 	$(SIGNOFF) extract -D extracted= $(CORE) trabim_core
-	python3 layout/extracted_core.py build/extracted/trabim_core.spice $(EXTRACTED)
+	python3 layout/extracted.py trabim_core build/extracted/trabim_core.spice $(EXTRACTED)
 
 layout-png: gds
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/trabim_core_layout.png
