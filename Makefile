@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 # demo            the mixer at tt: gain, compression, two-tone, power, noise, bias, PD
 # test            what CI runs: the drawn core, both sign-offs, then signoff/pending
-# gds             the core's layout, build/layout/trabim_core.gds
-# layout          the layout, its extraction and the netlist the benches simulate
+# gds             the four drawn blocks' layouts, build/layout/CELL.gds
+# layout          the layouts, their extraction and the netlists the benches simulate
 # layout-png      doc/trabim_core_layout.png from the built layout
 # iip3-extracted  two-tone IIP3 on the extracted core at tt, recorded in doc/records/
 # crossings       the crossed corners, once on a block change (not in CI)
@@ -22,11 +22,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIG := signoff/trabim.toml
 CORE := signoff/trabim_core.toml
+BLOCKS := trabim_core trabim_load trabim_ifbuf trabim_bias
 GDS := build/layout/trabim_core.gds
-EXTRACTED := build/layout/trabim_core.extracted.spice
 
 .PHONY: demo test gds layout layout-png iip3-extracted crossings model-test bleed-sweep model-sweeps plots \
-        check-tools clean
+        check-tools clean FORCE
 
 check-tools:
 	@for tool in ngspice $(SIGNOFF) python3; do \
@@ -34,15 +34,20 @@ check-tools:
 	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "missing: a Python with the klayout module (PYTHON_EXE)"; exit 1; }
 
-# The core drawn from its script (PCells of the kit); never committed.
-gds: check-tools
-	$(PYTHON_EXE) layout/trabim_core.py $(GDS)
+# Each block drawn from its script (PCells of the kit), always redrawn; never committed.
+gds: $(BLOCKS:%=build/layout/%.gds)
+
+.PRECIOUS: build/layout/%.gds
+build/layout/%.gds: FORCE check-tools
+	$(PYTHON_EXE) layout/$*.py $@
 
 # Extraction (Magic, capacitance only; it fails unless the layout matches the schematic), then each
 # device's fingers merged into one ng-finger device under its schematic name, for the benches.
-layout: gds
-	$(SIGNOFF) extract -D extracted= $(CORE) trabim_core
-	python3 layout/extracted.py trabim_core build/extracted/trabim_core.spice $(EXTRACTED)
+layout: $(BLOCKS:%=build/layout/%.extracted.spice)
+
+build/layout/%.extracted.spice: build/layout/%.gds
+	$(SIGNOFF) extract -D extracted= signoff/$*.toml $*
+	python3 layout/extracted.py $* build/extracted/$*.spice $@
 
 layout-png: gds
 	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/trabim_core_layout.png
