@@ -142,7 +142,7 @@ def main(cell, src, dst):
             (caps if words[0][0] in "Cc" else other).append(line.rstrip())
             continue
         nets, model, par = split(words)
-        if model in MOS and len(set(nets)) == 1:
+        if model in MOS and len(set(nets)) == 1 or model in RES and nets[0].lower() == nets[1].lower():
             continue                                    # dummy
         k = key(model, nets, par.get("l"))
         if k not in sch:

@@ -10,20 +10,15 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import draw  # noqa: E402
-from draw import LY, pya, rect, label, pcell, via, track, vtrack, ptap, start, write  # noqa: E402
+from draw import rect, label, pcell, via, track, vtrack, ptap, start, write  # noqa: E402
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/trabim_load.gds"
 
 # ---- loads -------------------------------------------------------------------
 # Each load in 2 fingers of 2 um (xrlp and xrln are w=4u, l=11.8u), one a
 # side of the cap, common-centroid about x = 0: D A B D [cap] D B A D, A
-# xrlp (OP), B xrln (ON), D dummies with both ends on VSS. Every finger
-# runs VDD at the bottom to its output at the top.
-# A dummy is a poly finger of the same size, contacts and pSD, salicided
-# and with no device markers (dummy_res): a VSS wire to Magic and netgen.
-# Kit rppd dummies pass LVS, but layout/extracted.py stops on resistors
-# with both ends on one net; signoff's LVS refuses an rppd without EXTBlock.
+# xrlp (OP), B xrln (ON), D kit rppd dummies with both ends on VSS. Every
+# finger runs VDD at the bottom to its output at the top.
 RW, RL = 2.0, 11.8                        # finger width, length
 RPITCH = 3.0                              # finger pitch, 1 um gaps
 X_IN = 13.0                               # inner dummy's inner edge
@@ -48,23 +43,6 @@ Y_TAP_LO = (0.1, 1.0)                     # substrate tie rows
 Y_TAP_HI = (Y_HI + 1.2, Y_HI + 2.1)
 
 
-# rppd PCell layers a dummy keeps, and the layer each goes to
-DUMMY_LAYERS = {(5, 0): (5, 0), (128, 0): (5, 0), (14, 0): (14, 0), (6, 0): (6, 0), (8, 0): (8, 0)}
-
-
-def dummy_res(x, y):
-    """A dummy finger from (x, y): the rppd PCell's poly (body as GatPoly),
-    pSD, contacts and Metal1; no SalBlock, PolyRes or EXTBlock."""
-    cell = LY.create_cell("rppd", "SG13_dev", {"w": f"{RW}u", "l": f"{RL}u"})
-    trans = pya.Trans(pya.Vector(round(draw.g(x) / LY.dbu), round(draw.g(y) / LY.dbu)))
-    for li in LY.layer_indexes():
-        info = LY.get_info(li)
-        to = DUMMY_LAYERS.get((info.layer, info.datatype))
-        if to:
-            region = pya.Region(cell.begin_shapes_rec(li)).merged()
-            draw.TOP.shapes(LY.layer(*to)).insert(region.transformed(trans))
-
-
 def finger_x(k):
     """Left edge of finger k (0 next to the axis) on the right side."""
     return X_IN + k * RPITCH
@@ -78,13 +56,12 @@ def loads():
             x0 = finger_x(k)
             xl = x0 if s > 0 else -x0 - RW           # mirrored about x = 0
             xc = xl + RW / 2
+            pcell("rppd", xl, Y_R, w=f"{RW}u", l=f"{RL}u")
             if kind == "D":
-                dummy_res(xl, Y_R)
                 # both ends down or up to the substrate ties
                 rect("m1", xc - 0.5, Y_TAP_LO[0] + 0.1, xc + 0.5, Y_LO + 0.15)
                 rect("m1", xc - 0.5, Y_HI - 0.15, xc + 0.5, Y_TAP_HI[1] - 0.1)
                 continue
-            pcell("rppd", xl, Y_R, w=f"{RW}u", l=f"{RL}u")
             via(xc, Y_LO, "m1", "m2", nx=3)
             via(xc, Y_HI, "m1", "m2", nx=3)
             x_out[kind].append(xc)

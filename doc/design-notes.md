@@ -169,16 +169,17 @@ wiring estimates (design review, section 1).
     on the end gates of a gate bar had no Metal1 endcap (V1.c1): vias on inner gates only; the quad
     ties' via stack landed its Metal2 pad on the LO+ gate bus, and LVS found GLP and GLN on VSS: the
     stack moved under the quad, where no Metal2 runs.
-29. **Magic writes one device a finger: 378 of them, five times slower.** The conversion bench took 2
-    min 45 s at tt against 34 s, and the review benches' device probes (oppoint, startup) found no
-    device. Fix: `layout/extracted_core.py` merges the fingers of each device into one device of ng
-    fingers (w, as, ad, ps and pd summed) under the schematic's name and subcircuit, and keeps all 144
-    of Magic's capacitors; signoff's pex check takes it as an extraction of the cell. The node probe of
-    the LO gates needed the net as a port: GLP and GLN are now ports of trabim_core. The two forms differ:
-    the kit's model divides the gate fringe capacitance by ng, so 24 one-finger devices carry 24 times
-    the fringe of one 24-finger device (a 72 um switch, Cgg at 1 GHz: 118 fF as 24 devices, 91 fF as
-    one, a small deck). The merged device is the form the kit's model is written for, as for the
-    schematic; per finger, the gain at tt read 11.65 dB against 12.35 merged (both pre_layout=0).
+29. **Magic writes one device a finger: 378 of them, five times slower.** The conversion bench took 2 min
+    45 s at tt against 34 s, and the review benches' device probes (oppoint, startup) found no device.
+    Fix: `layout/extracted.py` (extracted_core.py while only the core was drawn) merges the fingers of
+    each device into one device of ng fingers (w, as, ad, ps and pd summed) under the schematic's name and
+    subcircuit, and keeps all 144 of Magic's capacitors; signoff's pex check takes it as an extraction of
+    the cell. The node probe of the LO gates needed the net as a port: GLP and GLN are now ports of
+    trabim_core. The two forms differ: the kit's model divides the gate fringe capacitance by ng, so 24
+    one-finger devices carry 24 times the fringe of one 24-finger device (a 72 um switch, Cgg at 1 GHz:
+    118 fF as 24 devices, 91 fF as one, a small deck). The merged device is the form the kit's model is
+    written for, as for the schematic; per finger, the gain at tt read 11.65 dB against 12.35 merged (both
+    pre_layout=0).
 30. **pre_layout: Magic brings the wiring, not the coupling of gate to contacts.** Magic's extraction
     writes pre_layout=0, with which the kit's model takes 9 nm off the overlap length and expects an
     extractor to add the gate-to-contact coupling. Magic's capacitance is the wiring outside the devices:
