@@ -182,10 +182,11 @@ def tm1_tap(x, y, lo="m2"):
 # ---- sinks -------------------------------------------------------------------
 # One row, ABBAABBA, 4 fingers of 10 um a block, dummies at the ends; sources
 # VSS, gates VBN joined above. Tracks of 0.5 um: VSS at 1, 5 and 9 um up,
-# IFP (A) at 3 and 7, IFN (B) at 2 and 6.
+# IFP (A) at 2 and 6, IFN (B) at 4 and 8: each next to a VSS track and two
+# from the other side's.
 def sinks():
     xl = -(len(SPAT) * SBLK + (len(SPAT) - 1) * SGAP) / 2
-    ytr = {"VSS": [YS + 1.0, YS + 5.0, YS + 9.0], "A": [YS + 3.0, YS + 7.0], "B": [YS + 2.0, YS + 6.0]}
+    ytr = {"VSS": [YS + 1.0, YS + 5.0, YS + 9.0], "A": [YS + 2.0, YS + 6.0], "B": [YS + 4.0, YS + 8.0]}
     for k, c in enumerate(SPAT):
         x0 = xl + k * (SBLK + SGAP)
         strips, gates = mos("nmos", x0, YS, SW, SL, SNG)
