@@ -21,6 +21,7 @@ XC, YC, CAP = 4.0, 1.5, 63.2              # caps' inner edge, bottom, side
 YR, RL = 5.0, 54.0                        # gate-bias rhigh bottom, length
 YB = 69.05                                # isolation boxes' inner bottom
 XMF, XMC = 26.0, 47.0                     # follower, bootstrap centres
+YZ, XZ = 71.0, 10.0                       # pull-downs' active bottom, outer edge
 YP = 74.0                                 # switches' active bottom
 Y_VDD = 80.0                              # VDD bus, Metal3
 YS = 88.0                                 # sinks' active bottom
@@ -68,6 +69,14 @@ def gate_head(gx, l, ya, up=True):
     return yp
 
 
+def tm1_tap(x, y, lo="m2"):
+    """TopMetal1 down to metal lo: one TopVia1 and its pads."""
+    via(x, y, lo, "m5")
+    rect("m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    rect("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    rect("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
 # ---- follower and bootstrap --------------------------------------------------
 # Each in its own isolbox, bulk on its source through a ptap inside: gates
 # joined below on the GP track, sources' strips up to the ptap, Metal2
@@ -97,7 +106,8 @@ def boxed(s, dev, xc, src, drn, tracks):
 
 
 def side(s):
-    """One side: s = -1 left (OP, GP, DP, IFP), s = +1 right (ON, GN, DN, IFN)."""
+    """One side: s = -1 left (OP, GP, DP, IFP), s = +1 right (ON, GN, DN, IFN).
+    Returns the gates' x of its pull-down and wake switch."""
     p = "P" if s < 0 else "N"
     # coupling cap: top plate GP (TopMetal1), bottom plate OP (Metal5)
     x0 = -XC - CAP if s < 0 else XC
@@ -141,19 +151,20 @@ def side(s):
             vtrack("m3", sym(xc + dx, s), yr, Y_VDD, w=0.5)
 
     # power-down pull-down MZ: GP to VSS, gate PD; its own tie
-    xz = sym(10.0, s) - (1.18 if s > 0 else 0)
-    strips, gates = mos("nmos", xz, 71.0, 1.0, 0.5, 1)
+    xz = sym(XZ, s) - (1.18 if s > 0 else 0)
+    strips, gates = mos("nmos", xz, YZ, 1.0, 0.5, 1)
+    gz = gates[0]
     xin, xout = (strips[1], strips[0]) if s < 0 else (strips[0], strips[1])
-    rect("m1", xin - 0.08, Y_GP, xin + 0.08, 71.1)
+    rect("m1", xin - 0.08, Y_GP, xin + 0.08, YZ + 0.1)
     rect("via1", xin - 0.095, Y_GP - 0.095, xin + 0.095, Y_GP + 0.095)
     rect("m1", xin - 0.105, Y_GP - 0.15, xin + 0.105, Y_GP + 0.15)
-    gate_head(gates[0], 0.5, 72.0, up=True)
-    xp = sym(10.9, s)
-    ptap(xp - 0.4, 71.0, xp + 0.4, 72.0)
+    gate_head(gz, 0.5, YZ + 1.0, up=True)
+    xp = sym(XZ + 0.9, s)
+    ptap(xp - 0.4, YZ, xp + 0.4, YZ + 1.0)
     x1, x2 = span(xout, xp)
-    rect("m1", x1, 71.3, x2, 71.7)
-    via(xp, 71.5, "m1", "m4")
-    vtrack("m4", xp, 71.5, YS - 1.4, w=0.5)
+    rect("m1", x1, YZ + 0.3, x2, YZ + 0.7)
+    via(xp, YZ + 0.5, "m1", "m4")
+    vtrack("m4", xp, YZ + 0.5, YS - 1.4, w=0.5)
     via(xp, YS - 1.4, "m1", "m4")
 
     # wake switch MK: GP to VDD, gate WKB
@@ -169,14 +180,7 @@ def side(s):
     track("m2", *span(xout - s * 0.25, xo + 0.2 * s), YP + 1.0)
     via(xo, YP + 1.0, "m2", "m3")
     vtrack("m3", xo, YP + 1.0, Y_VDD, w=0.5)
-
-
-def tm1_tap(x, y, lo="m2"):
-    """TopMetal1 down to metal lo: one TopVia1 and its pads."""
-    via(x, y, lo, "m5")
-    rect("m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-    rect("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    rect("tm1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    return gz, gates[0]
 
 
 # ---- sinks -------------------------------------------------------------------
@@ -225,8 +229,7 @@ def sinks():
 
 # ---- block -------------------------------------------------------------------
 def ifbuf():
-    for s in (-1, 1):
-        side(s)
+    (gzp, gkp), (gzn, gkn) = side(-1), side(1)
     # rb: both rhigh tops to MRB's drain, Metal3 up the axis
     yt = YR + RL + 0.28
     track("m1", -1.1, 1.1, yt, h=0.5)
@@ -236,21 +239,21 @@ def ifbuf():
     strips, gates = mos("pmos", -0.59, YP, 1.0, 0.5, 1)
     via(strips[1], YP + 0.5, "m1", "m3")
     yg = gate_head(gates[0], 0.5, YP, up=False)
-    rect("m1", strips[0] - 0.08, YP + 0.9, strips[0] + 0.08, 77.7)
+    rect("m1", strips[0] - 0.08, YP + 0.9, strips[0] + 0.08, YP + 3.7)
     # PD: both pull-downs' gates and MRB's
-    ypd = 72.0 + 0.75
-    track("m2", -9.41, 9.41, ypd)
+    ypd = YZ + 1.75
+    track("m2", gzp, gzn, ypd)
     vtrack("m2", gates[0], ypd, yg, w=0.4)
     label("m2", -6.0, ypd, "PD")
     # WKB: both wake switches' gates
-    track("m2", -3.595, 3.595, YP + 2.75)
+    track("m2", gkp, gkn, YP + 2.75)
     label("m2", 0.0, YP + 2.75, "WKB")
     # switches' well and its tie to the VDD bus
-    rect("nwell", -6.5, YP - 0.7, 6.5, 79.1)
-    ntap(-6.0, 77.6, 6.0, 78.6)
+    rect("nwell", -6.5, YP - 0.7, 6.5, YP + 5.1)
+    ntap(-6.0, YP + 3.6, 6.0, YP + 4.6)
     for x in (-2.0, 2.0):
-        via(x, 78.1, "m1", "m3")
-        vtrack("m3", x, 78.1, Y_VDD, w=0.5)
+        via(x, YP + 4.1, "m1", "m3")
+        vtrack("m3", x, YP + 4.1, Y_VDD, w=0.5)
     track("m3", -77.0, 77.0, Y_VDD, h=1.0)
     label("m3", 0.0, Y_VDD, "VDD")
     sinks()
