@@ -2,10 +2,10 @@
 # Makefile   Trabim demo, sign-off and crossings
 # ------------------------------------------------------------------------------
 # demo            the mixer at tt: gain, compression, two-tone, power, noise, bias, PD
-# test            what CI runs: the drawn core, both sign-offs, then signoff/pending
+# test            what CI runs: the four drawn blocks' sign-offs, the mixer's, then signoff/pending
 # gds             the four drawn blocks' layouts, build/layout/CELL.gds
 # layout          the layouts, their extraction and the netlists the benches simulate
-# layout-png      doc/trabim_core_layout.png from the built layout
+# layout-png      doc/CELL_layout.png of each drawn block
 # iip3-extracted  two-tone IIP3 on the extracted core at tt, recorded in doc/records/
 # crossings       the crossed corners, once on a block change (not in CI)
 # model-test      the model's self-test under Icarus and Verilator
@@ -21,9 +21,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 CONFIG := signoff/trabim.toml
-CORE := signoff/trabim_core.toml
 BLOCKS := trabim_core trabim_load trabim_ifbuf trabim_bias
-GDS := build/layout/trabim_core.gds
 
 .PHONY: demo test gds layout layout-png iip3-extracted crossings model-test bleed-sweep model-sweeps plots \
         check-tools clean FORCE
@@ -45,12 +43,22 @@ build/layout/%.gds: FORCE check-tools
 # device's fingers merged into one ng-finger device under its schematic name, for the benches.
 layout: $(BLOCKS:%=build/layout/%.extracted.spice)
 
+# The buffer's isolboxes: Magic extracts the p-well under each (the device's bulk) but not the box, and
+# signoff extract refuses a schematic that holds one. The buffer's extraction matches its layout against
+# the schematic less the four isolbox lines; layout/extracted.py puts them back from the schematic.
+build/layout/trabim_ifbuf.extracted.spice: build/layout/trabim_ifbuf.gds
+	grep -v " isolbox " cells/trabim_ifbuf.spice > build/layout/trabim_ifbuf.no_isolbox.spice
+	$(SIGNOFF) extract -D extracted= -D schematic=build/layout/trabim_ifbuf.no_isolbox.spice \
+	  signoff/trabim_ifbuf.toml trabim_ifbuf
+	python3 layout/extracted.py trabim_ifbuf build/extracted/trabim_ifbuf.spice $@
+
 build/layout/%.extracted.spice: build/layout/%.gds
 	$(SIGNOFF) extract -D extracted= signoff/$*.toml $*
 	python3 layout/extracted.py $* build/extracted/$*.spice $@
 
 layout-png: gds
-	$(PYTHON_EXE) layout/plot_layout.py $(GDS) doc/trabim_core_layout.png
+	for cell in $(BLOCKS); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png \
+	  || exit 1; done
 
 # Bench twotone on the extracted core at tt, its figure and verdict written to doc/records/ (not in CI).
 iip3-extracted: layout
@@ -67,7 +75,7 @@ demo: layout
 # every core busy; the figures do not change.
 JOBS ?= $(shell echo $$((3 * $$(nproc))))
 test: layout model-test
-	$(SIGNOFF) run $(CORE)
+	for cell in $(BLOCKS); do $(SIGNOFF) run -j $(JOBS) signoff/$$cell.toml || exit 1; done
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 	@echo "== signoff/pending: what is not built or not met yet =="
 	@cat signoff/pending

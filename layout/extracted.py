@@ -18,6 +18,8 @@
 #     core's xgm, xbl, xqd), so that v(xcore.xqd.glp) and
 #     @n.xcore.xgm.xmt1.nsg13_lv_nmos[ids] reach both netlists;
 #   - every capacitor stays as Magic wrote it, at the top of the cell;
+#   - the kit's isolbox, which Magic does not extract (it finds the p-well
+#     under it, each device's bulk), is taken from the schematic;
 #   - pre_layout stays 1: Magic's capacitance is the wiring outside the
 #     devices (under 1 fF from the switch gates to their contacts), while
 #     the kit's pre_layout=0 expects an extractor to bring the coupling of
@@ -30,6 +32,7 @@ CELLS = "cells"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RES = ("rppd", "rhigh", "rsil")
 SUM = ("w", "as", "ad", "ps", "pd")
+UNDRAWN = ("isolbox",)                          # devices Magic does not extract
 
 
 def fail(reason):
@@ -179,6 +182,9 @@ def main(cell, src, dst):
             loose.remove((s[0], s[1], model))
     if loose:
         fail(f"resistors with no schematic device: {[' '.join(n) for n, _, _ in loose]}")
+    for k in sch:
+        if k not in merged and sch[k][3] in UNDRAWN:
+            merged[k] = {"schematic": True}
     missing = [sch[k][1] for k in sch if k not in merged]
     if missing:
         fail(f"schematic devices not in the layout: {missing}")
@@ -190,6 +196,10 @@ def main(cell, src, dst):
             if i != block:
                 continue
             dev = merged[k]
+            if "schematic" in dev:
+                local = " ".join(flat.get(n.lower(), n) for n in snets)
+                out.append(f"{name} {local} {model} " + " ".join(f"{a}={b}" for a, b in params.items()))
+                continue
             if "segments" in dev:
                 for j, (nets, par) in enumerate(dev["segments"], 1):
                     local = " ".join(flat.get(n.lower(), n) for n in nets)
