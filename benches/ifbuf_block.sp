@@ -3,7 +3,7 @@
 * ifbuf_block.sp   IF buffer block, OP/ON driven, into the IF load
 *******************************************************************************
 * The drawn buffer's own row, with no other block: bench ifbuf of
-* signoff/trabim.toml takes VBN from trabim_bias, which has no layout yet.
+* signoff/trabim.toml takes VBN from trabim_bias.
 * OP/ON    ideal sources at VDD - 0.35 V, 20 MHz differential
 * VBN      NMOS diode of two units (MN1 of the bias) at I_R = 50 uA
 * PD, WKB  low, high: in operation
