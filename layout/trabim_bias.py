@@ -212,8 +212,9 @@ class Row:
         for i in range(n - 1):
             y = y2 if i % 2 == 0 else y1
             rect("m1", self.x + i * pitch + 0.02, y - 0.13, self.x + (i + 1) * pitch + w - 0.02, y + 0.13)
-        self.pin(a, self.x + w / 2, y1)
-        self.pin(b, self.x + (n - 1) * pitch + w / 2, y2 if n % 2 else y1)
+        dx = 0.25 if n == 1 else 0.0     # one segment: the stubs side by side
+        self.pin(a, self.x + w / 2 - dx, y1)
+        self.pin(b, self.x + (n - 1) * pitch + w / 2 + dx, y2 if n % 2 else y1)
         self.top = max(self.top, YA + l + 0.6)
         return self.x + (n - 1) * pitch + w
 
