@@ -72,7 +72,6 @@ ROWS = [
          ("r", "xrq", "rhigh", 0.5, 12.0, 9, "VBP", "dq"),
          ("r", "xriso", "rhigh", 0.5, 9.0, 2, "VBNC", "VRF"),
          ("r", "xrwd", "rhigh", 0.5, 12.4, 15, "PDI", "pd2"),
-         ("r", "xrh", "rppd", 1.0, 12.0, 9, "VDD", "hh"),
          ("r", "xrcl", "rppd", 1.0, 11.8, 1, "scl", "VSS"),
          ("r", "xr4", "rppd", 1.0, 2.0, 1, "s4", "n3"),
          ("d", "xmsu", N, "vs", "ir", "VSS", 0.3, 10.0, 1),
@@ -82,7 +81,11 @@ ROWS = [
          ("d", "xmw2", N, "wkm", "pd2", "VSS", 1, 0.13, 1),
          ("d", "xmi5", N, "wk", "WKB", "VSS", 0.5, 0.13, 1),
          ("d", "xmk1", N, "dn", "wk", "VBN", 1, 0.13, 1),
-         ("d", "xmk2", N, "gb", "wk", "VBN", 1, 0.13, 1)]),
+         ("d", "xmk2", N, "gb", "wk", "VBN", 1, 0.13, 1),
+         # RH in two segments right of the rows: rppd's ends add 35 ohm
+         # each, 2 % of RH in twelve-micron segments
+         ("x", 60.0),
+         ("r", "xrh", "rppd", 1.0, 54.0, 2, "VDD", "hh")]),
     # D: the vq mirror, the mpd PMOS, the servo and the OTA's pair
     (P, [("u", P, 10, 1.0, "vq", 2, VQ_UNITS),
          ("u", P, 10, 0.5, "mpd", 1, MPD_UNITS),
@@ -215,7 +218,8 @@ class Row:
         dx = 0.25 if n == 1 else 0.0     # one segment: the stubs side by side
         self.pin(a, self.x + w / 2 - dx, y1)
         self.pin(b, self.x + (n - 1) * pitch + w / 2 + dx, y2 if n % 2 else y1)
-        self.top = max(self.top, YA + l + 0.6)
+        if l <= 20.0:                     # RH rises past the rows above
+            self.top = max(self.top, YA + l + 0.6)
         return self.x + (n - 1) * pitch + w
 
     def draw(self, items):
@@ -242,8 +246,10 @@ class Row:
             else:
                 right = self.resistor(*it[2:]) + 0.9
             self.x = right + GAP
+            if it[0] != "r":
+                self.tie_end = self.x
         # the tie strip under the row; a PMOS row's well over it
-        x1, x2 = self.tie, self.x
+        x1, x2 = self.tie, self.tie_end
         (ptap if self.kind == N else ntap)(x1, 0.0, x2, 1.0)
         if self.kind == P:
             rect("nwell", x1 - 0.35, -0.3, x2 + 0.3, self.top - 0.25)
@@ -378,7 +384,7 @@ def bias():
     # tie strips to the supply trunks
     for r, y in zip(rows, p["yrow"]):
         net = r.rail
-        rect("m1", min(r.tie, xtr[net] - 0.3), y + 0.2, max(r.x - GAP, xtr[net] + 0.3), y + 0.8)
+        rect("m1", min(r.tie, xtr[net] - 0.3), y + 0.2, max(r.tie_end, xtr[net] + 0.3), y + 0.8)
         via(xtr[net], y + 0.5, "m1", "m3")
         reach(net, y + 0.5)
     for net, x in xtr.items():
