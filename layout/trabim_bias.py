@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------------
 # trabim_bias.py   bias, power-down and wake pulse, drawn
 # ------------------------------------------------------------------------------
-# Five rows of devices, each with its tie strip below it, and a wiring
-# channel above each row: every pin rises on Metal3 to its net's Metal4
-# track in the channel above; a net in more than one channel, and each
-# supply's tie strips, join on a Metal3 trunk right of the rows. The MIM
-# caps sit over the rows (Metal5 and TopMetal1), each top plate led out
-# to a Metal5 pad in a gap. Units um, origin at the block's bottom centre;
-# the core lies above the top edge.
+# Five rows of devices, each with its tie strip below it and a wiring
+# channel above it: every pin rises on Metal3 to its net's Metal4 track in
+# the channel above; a net in more than one channel, and each supply's tie
+# strips, join on a Metal3 trunk near its pins. The MIM caps sit over the
+# rows (Metal5 and TopMetal1), each top plate led out to a Metal5 pad in a
+# gap. Units um, origin at the block's bottom centre; the core lies above
+# the top edge.
 # Run: $PYTHON_EXE layout/trabim_bias.py [OUT.gds]
 import os
 import sys
@@ -28,7 +28,7 @@ N, P = "nmos", "pmos"
 VBN_UNITS = [(n, d, "VSS") for n, d in (("xmn7", "s1"), ("xmn1", "n1"), ("xmn3", "n3"), ("xmts", "t"),
                                         ("xmh", "yh"), ("xmn7", "s1"), ("xmq", "yq"), ("xmts", "t"),
                                         ("xmn3", "n3"), ("xmn1", "n1"), ("xmn7", "s1"))]
-# mirror pairs: L R Q L R B Q L R W R L Q B R L Q R L
+# the vq mirror in units of two fingers (S D S), symmetric about MPW
 VQ_PAIRS = dict(L=("xmpl", "VLO"), R=("xmpr", "VBNC"), Q=("xmpq", "vq"), B=("xmpb", "gb"), W=("xmpw", "vw"))
 VQ_UNITS = [(VQ_PAIRS[c][0], VQ_PAIRS[c][1], "VDD") for c in "LRQLRBQLRWRLQBRLQRL"]
 MPD_UNITS = [(n, d, "VDD") for n, d in (("xmpc", "pc"), ("xmpd", "mpd"), ("xmpd", "mpd"), ("xmpc", "pc"),
@@ -131,11 +131,12 @@ class Row:
     def __init__(self, kind, k):
         self.kind, self.rail = kind, RAIL[kind]
         self.cell = draw.LY.create_cell(f"trabim_bias_row{k}")
-        self.pins, self.tie, self.top, self.x = [], None, YA, X0
+        self.pins, self.tie, self.tie_end, self.top, self.x = [], None, None, YA, X0
 
     def pin(self, net, x, y, pad=True, h=0.145):
         """Via stack from a Metal1 strip or bar to the foot of a Metal3 stub."""
-        rect("m1", x - 0.13 if h > 0.15 else x - 0.105, y - h, x + 0.13 if h > 0.15 else x + 0.105, y + h)
+        a = 0.13 if h > 0.15 else 0.105  # a taller pad: the area of a short strip
+        rect("m1", x - a, y - h, x + a, y + h)
         rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         if pad:
             rect("m2", x - 0.145, y - 0.3, x + 0.145, y + 0.3)
@@ -153,7 +154,7 @@ class Row:
         for net, sel, y in ((s, strips[0::2], ys), (d, strips[1::2], yd)):
             if net == rail:
                 for xs in sel:
-                    self.to_tie(xs) if rail == self.rail else rect("m1", xs - 0.08, 0.5, xs + 0.08, YA + 0.1)
+                    self.to_tie(xs)
                 if rail == self.rail:
                     continue
             if len(strips) > 2:
@@ -185,9 +186,10 @@ class Row:
         first = x
         for name, d, s in units:
             strips, gates = mos(kind, x, YA, w, l, ung)
-            for xs in strips[0::2]:
-                self.to_tie(xs) if s == self.rail else None
-            if s != self.rail:
+            if s == self.rail:
+                for xs in strips[0::2]:
+                    self.to_tie(xs)
+            else:
                 self.pin(s, strips[0], YA + 0.45)
             self.pin(d, strips[1], YA + 1.05)
             yc = gate_bar(gates, l, YA + w)
@@ -230,7 +232,7 @@ class Row:
                 self.x = it[1]
                 continue
             if it[0] == "d" and it[5] == "IREF":
-                # MIR: a well of its own, tied to IREF
+                # MIR: a well of its own, tied to its source IREF
                 _, name, kind, d, g, s, w, l, ng = it
                 ntap(self.x, 0.0, self.x + ng * (l + 0.38) + 0.3, 1.0)
                 right = self.device(kind, self.x, d, g, s, w, l, ng, rail="IREF")
@@ -295,6 +297,8 @@ def plan(rows, extra):
             x = round(xp + (k + 1) // 2 * (0.35 if k % 2 else -0.35), 3)
             if X0 <= x <= 79.0 and all(abs(x - o) >= XT for o in near):
                 break
+        else:
+            sys.exit(f"trabim_bias: no room for the trunk of {net}")
         xtr[net] = x
         taken.append((x, lo, hi))
     tracks, yrow, y = [], [], 0.4
@@ -354,9 +358,9 @@ PORTS = "VDD VSS IREF PD VBN VBNC VBP VBPC VRF VLO GP GN WKB PDI".split()
 FACING = [("VBN", -8.0), ("VRF", 0.0)]
 
 
-def bias():
+def bias(cell):
     rows = [Row(kind, k).draw(items) for k, (kind, items) in enumerate(ROWS)]
-    draw.TOP = TOPCELL
+    draw.TOP = cell
     top = len(rows) - 1
     face = [(n, x, top, "label") for n, x in FACING]
     p = plan(rows, face)
@@ -364,7 +368,7 @@ def bias():
     p = plan(rows, face + extra)
     assert p["top"] <= 105.0, f"rows and channels reach {p['top']:.2f}"
     for r, y in zip(rows, p["yrow"]):
-        TOPCELL.insert(draw.pya.DCellInstArray(r.cell.cell_index(), draw.pya.DTrans(0, y)))
+        cell.insert(draw.pya.DCellInstArray(r.cell.cell_index(), draw.pya.DTrans(0, y)))
     xtr, ylo, yhi = p["trunks"], {}, {}
 
     def reach(net, y):
@@ -394,28 +398,28 @@ def bias():
     for name, top_net, bot, side, x, y, ct, cb in placed:
         pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
         yb = p["tracks"][cb][bot][0]
-        via(x + 2.0, yb, "m4", "m5")
         yt = p["tracks"][ct][top_net][0]
+        assert y + 1.3 < yt < y + side - 1.3 and y < yb < y + side, f"{name}: its tracks moved off it"
+        via(x + 2.0, yb, "m4", "m5")
         xp = x + side + 0.6 + CGAP / 2
         via(xp, yt, "m4", "m5")
         rect("m5", xp - 0.31, yt - 0.31, xp + 0.31, yt + 0.31)
         rect("topvia1", xp - 0.21, yt - 0.21, xp + 0.21, yt + 0.21)
         rect("tm1", x + side - 2.0, yt - 0.82, xp + 0.63, yt + 0.82)
 
-    # ports: on the net's track in the highest channel that holds it
+    # ports: the supplies on their trunks, the rest on their track in the
+    # highest channel that holds it
     for net in PORTS:
-        c = max(c for c, tr in enumerate(p["tracks"]) if net in tr) if any(net in tr for tr in p["tracks"]) else None
         if net in ("VDD", "VSS"):
             label("m3", xtr[net], ylo[net], net)
-        else:
-            yt, (x1, x2) = p["tracks"][c][net]
-            label("m4", (x1 + x2) / 2, yt, net)
+            continue
+        c = max(c for c, tr in enumerate(p["tracks"]) if net in tr)
+        yt, (x1, x2) = p["tracks"][c][net]
+        label("m4", (x1 + x2) / 2, yt, net)
     print(f"rows {[round(r.x, 1) for r in rows]}, trunks {len(xtr)}, "
           f"top {p['top']:.1f}, tracks {[len(t) for t in p['tracks']]}")
 
 
 if __name__ == "__main__":
-    TOPCELL = start("trabim_bias")
-    bias()
-    draw.TOP = TOPCELL
+    bias(start("trabim_bias"))
     write(OUT)
