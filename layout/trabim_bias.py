@@ -262,162 +262,193 @@ class Row:
 UNIT_GATE = {"xmoc": "oa", "xmod": "oa", "xmoa": "yy", "xmob": "hh"}
 
 
-# ---- channels ----------------------------------------------------------------
-# Levels: row r's tie strip 2r, its channel 2r + 1. A net in more than one
-# level rises on a Metal3 trunk, placed near its pins clear of the stubs and
-# trunks that share its levels; in each channel its track spans its pins
-# and its trunk, and tracks share a height where their spans leave room.
-TP = 0.6                                  # Metal4 track pitch
-RAIL_X = {"VSS": 0.0, "VDD": 1.0}         # the supply trunks near the middle
-XT = 0.7                                  # Metal3 clearance
+# ---- wiring plan -------------------------------------------------------------
+# Above each row a channel of Metal4 tracks, TP apart from TRACK_Y; a line of
+# TRACKS a track, its nets left to right, each spanning its pins, its trunk
+# and the caps' vias. A net in more than one channel, and each supply's tie
+# strips, join on a Metal3 trunk at TRUNK. Tracks on one line 0.75 apart;
+# VBN and VRF reach x = -8 and 0 in channel E to face the core.
+ROW_Y   = [0.4,  20.7, 41.6, 64.9, 82.8]  # rows A to E
+TRACK_Y = [13.6, 33.9, 57.2, 78.1, 91.0]  # first track above each row
+TP = 0.6                                  # track pitch
 
+# row  net  x1  x2 ...
+TRACKS = """
+A  t     -77.85  -63.43  VBPC -50.605 -10.385  VBN     -7.3   35.27
+A  dt    -76.97 -23.555  VDD  -22.675   -2.15  vs     7.385  47.145
+A  VSS    -75.4      15  PDI   33.495  47.745
+A  pdb  -27.825   31.12
+A  gb    -24.45   44.77
+A  VBNC -21.195  37.645
+A  f1    -19.42  32.115
+A  w5   -11.765  19.335
+A  VLO    -5.51   51.35
+A  VRF     -1.4   10.65  ww     11.81   28.99
+A  vw    10.915  42.395
+A  ir    15.395  32.895
+B  s1    -75.19   29.03
+B  n1    -73.41 -48.685  dn   -47.805  35.295
+B  n3    -71.63   -59.9  VBN   -56.79   4.925  scl     8.94   18.74  s4        24    33.1
+B  t     -69.85  21.995  f1    26.515  32.115
+B  yh    -68.07  -26.07  hh    -25.19    37.3
+B  yq    -64.51 -12.255  oa   -10.295  12.805  ir    15.395    21.1
+B  vq    -34.79 -11.375  VBNC  -9.555  28.135
+B  dq     -33.1   24.51
+B  vs    -30.05  12.205
+B  gb   -26.965   3.735
+B  VLO    -5.51   30.14
+B  mpd   -4.165   19.62
+B  VDD    -2.15   6.115
+C  VDD   -77.75    60.5
+C  VSS    -75.4    1.95  s4      3.95    33.1  hh      37.3    62.7
+C  yy    -63.35   39.89
+C  n3     -59.9    4.45  vs     7.385   16.73  wkm    21.79  24.305  wk     26.31  39.065
+C  s1    -58.15  -55.29  VBP  -47.855  -41.35  dq     -33.1  -28.55  VBNC  -26.55  -9.555  gb    -3.185   30.32
+C  dn    -56.15  35.295
+C  VBN   -43.35   29.81
+C  pdb  -27.825    22.9
+C  VRF   -24.95    -1.4  pd2    -0.55  24.905
+C  PDI   -22.95   34.47
+C  WKB  -11.055   26.91
+C  scl     1.45    8.94  ir     11.54  15.395
+C  PD     13.29   18.89
+D  VLO   -74.19   -5.51  mpd   -4.165   16.72  dn    18.495  35.295  p1     36.59   40.79
+D  VBNC  -70.53  -9.555  pc    -0.495  17.615  yy     25.89   39.89
+D  vq    -66.87   -6.33  pd2     0.25    1.65  vs     7.385   30.05
+D  gb    -55.89  -3.185  ot     16.12   31.55
+D  VBP  -47.855   38.07
+D  vw    -41.25   14.24  hh     28.27    37.3
+D  VBN   -39.05    -7.3
+D  oa   -10.295   32.43
+E  IREF  -77.85 -25.085  PD    -22.48   13.29  GN     31.36   31.36
+E  ir    -77.34  15.395
+E  PDI   -75.21   34.47
+E  p1    -59.85   40.79
+E  dq    -59.34   -33.1  GP    -31.84  -31.84  pd2  -16.465    0.25
+E  VBPC  -58.74 -29.465  wk    -15.06  39.065
+E  VBP  -55.655 -47.155  vq    -34.79  -27.09  VBNC -13.055  -9.555  VBN       -8    -7.3
+E  mpd   -49.53  -4.165
+E  pdb   -48.93  -18.47
+E  VRF   -32.35   30.85
+E  WKB   -31.24   31.96
+"""
 
-def plan(rows, extra):
-    """Row heights, channel tracks and trunks for the pins of the rows and
-    the extra pins [(net, x, channel, what)]. Returns the plan."""
-    chans = [[(n, x, "stub") for n, x, _ in r.pins] for r in rows]
-    for net, x, c, what in extra:
-        chans[c].append((net, x, what))
-    levels, xs = {}, {}
-    for c, pins in enumerate(chans):
-        for net, x, _ in pins:
-            levels.setdefault(net, set()).add(2 * c + 1)
-            xs.setdefault(net, []).append(x)
-    for r, row in enumerate(rows):
-        levels[row.rail].add(2 * r)
-    taken, xtr = [], {}
-    for net in sorted(levels, key=lambda n: min(levels[n]) - max(levels[n])):
-        lo, hi = min(levels[net]), max(levels[net])
-        if lo == hi:
-            continue
-        near = [x for r, row in enumerate(rows) if lo <= 2 * r + 1 and 2 * r <= hi for _, x, _ in row.pins]
-        near += [x for x, l1, l2 in taken if l1 <= hi and lo <= l2]
-        xp = RAIL_X.get(net) or sorted(xs[net])[len(xs[net]) // 2]
-        for k in range(400):
-            x = round(xp + (k + 1) // 2 * (0.35 if k % 2 else -0.35), 3)
-            if X0 <= x <= 79.0 and all(abs(x - o) >= XT for o in near):
-                break
-        else:
-            sys.exit(f"trabim_bias: no room for the trunk of {net}")
-        xtr[net] = x
-        taken.append((x, lo, hi))
-    tracks, yrow, y = [], [], 0.4
-    for c, pins in enumerate(chans):
-        yrow.append(y)
-        span = {}
-        for net, x, _ in pins:
-            lo, hi = span.get(net, (x, x))
-            span[net] = (min(lo, x), max(hi, x))
-        for net in span:
-            if net in xtr:
-                span[net] = (min(span[net][0], xtr[net]), max(span[net][1], xtr[net]))
-        ends, slot = [], {}
-        for net, (lo, hi) in sorted(span.items(), key=lambda t: t[1]):
-            k = next((i for i, e in enumerate(ends) if e + 0.75 < lo), None)
-            if k is None:
-                ends.append(hi)
-                k = len(ends) - 1
-            ends[k] = hi
-            slot[net] = k
-        base = y + rows[c].top + 0.5
-        tracks.append({n: (base + 0.3 + TP * k, span[n]) for n, k in slot.items()})
-        y = base + TP * len(ends) + 0.2
-    return dict(chans=chans, trunks=xtr, tracks=tracks, yrow=yrow, top=y)
+# Metal3 trunks' x
+TRUNK = {
+    "t":     -63.43,  "n3":     -59.9,  "s1":    -55.29,  "VBPC": -50.605,  "VBP":  -47.855,  "vq":    -34.79,
+    "dq":     -33.1,  "VSS":   -29.55,  "pdb":  -27.825,  "WKB":  -11.055,  "oa":   -10.295,  "VBNC":  -9.555,
+    "VBN":     -7.3,  "VLO":    -5.51,  "mpd":   -4.165,  "gb":    -3.185,  "VDD":    -2.15,  "VRF":     -1.4,
+    "pd2":     0.25,  "vs":     7.385,  "scl":     8.94,  "PD":     13.29,  "vw":     14.24,  "ir":    15.395,
+    "f1":    32.115,  "s4":      33.1,  "PDI":    34.47,  "dn":    35.295,  "hh":      37.3,  "wk":    39.065,
+    "yy":     39.89,  "p1":     40.79,
+}
 
 
 # ---- caps --------------------------------------------------------------------
-# (name, top plate, bottom plate, side); two rows of three, each top plate
-# led right to a pad in the gap after it.
-CAPS = [[("xccs", "vs", "VSS", 45.0), ("xcrf", "VRF", "VSS", 36.0), ("xclo", "VLO", "VSS", 36.0)],
-        [("xcbn", "VBN", "VSS", 36.0), ("xcwd", "pd2", "VSS", 36.0), ("xcvb", "dn", "VBN", 26.0)]]
-CGAP = 3.5
+# Two rows of three over the rows: the bottom plate on a via to its track at
+# x + 2, the top plate led right on TopMetal1 to a pad on its track, PAD past
+# the plate's right edge.
+CAPS = [
+    # name    top    bottom  side   x      y     channels: top bottom
+    ("xccs",  "vs",  "VSS",  45.0, -77.4,  0.8,  "B", "A"),
+    ("xcrf",  "VRF", "VSS",  36.0, -27.7,  0.8,  "A", "A"),
+    ("xclo",  "VLO", "VSS",  36.0,  13.0,  0.8,  "A", "A"),
+    ("xcbn",  "VBN", "VSS",  36.0, -77.4, 50.5,  "D", "C"),
+    ("xcwd",  "pd2", "VSS",  36.0, -36.7, 50.5,  "D", "C"),
+    ("xcvb",  "dn",  "VBN",  26.0,   4.0, 50.5,  "C", "C"),
+]
+PAD = 2.35
 
 
-def caps(p):
-    """Places the caps on plan p: [(name, top, bot, side, x, y, top's channel,
-    bottom's channel)], and their extra pins."""
-    out, extra, y = [], [], 0.8
-    for crow in CAPS:
-        x = X0 + 0.6
-        for name, top, bot, side in crow:
-            ct = [c for c, tr in enumerate(p["tracks"]) if tr and min(t[0] for t in tr.values()) > y + 1.3
-                  and max(t[0] for t in tr.values()) < y + side - 1.3]
-            cb = [c for c, tr in enumerate(p["tracks"]) if tr and min(t[0] for t in tr.values()) > y
-                  and max(t[0] for t in tr.values()) < y + side]
-            assert ct and cb, f"{name}: no channel under it"
-            out.append((name, top, bot, side, x, y, ct[-1], cb[0]))
-            extra += [(top, x + side + 0.6 + CGAP / 2, ct[-1], "top"), (bot, x + 2.0, cb[0], "bot")]
-            x += side + 1.2 + CGAP
-        y += max(s for _, _, _, s in crow) + 1.2 + CGAP
-    return out, extra
+def channels():
+    """TRACKS as {net: (y, x1, x2)} a channel, A to E."""
+    out, n = {c: {} for c in "ABCDE"}, dict.fromkeys("ABCDE", 0)
+    for line in TRACKS.strip().splitlines():
+        c, *f = line.split()
+        assert len(f) % 3 == 0, line
+        end = None
+        for net, x1, x2 in zip(f[0::3], map(float, f[1::3]), map(float, f[2::3])):
+            assert net not in out[c] and x1 <= x2 and (end is None or x1 > end + 0.75), f"channel {c}: {net}"
+            out[c][net], end = (TRACK_Y["ABCDE".index(c)] + TP * n[c], x1, x2), x2
+        n[c] += 1
+    return list(out.values())
 
 
 # ---- the block ---------------------------------------------------------------
 PORTS = "VDD VSS IREF PD VBN VBNC VBP VBPC VRF VLO GP GN WKB PDI".split()
-# the nets that face the core, on tracks in the top channel
-FACING = [("VBN", -8.0), ("VRF", 0.0)]
 
 
 def bias(cell):
     rows = [Row(kind, k).draw(items) for k, (kind, items) in enumerate(ROWS)]
     draw.TOP = cell
-    top = len(rows) - 1
-    face = [(n, x, top, "label") for n, x in FACING]
-    p = plan(rows, face)
-    placed, extra = caps(p)
-    p = plan(rows, face + extra)
-    assert p["top"] <= 105.0, f"rows and channels reach {p['top']:.2f}"
-    for r, y in zip(rows, p["yrow"]):
+    chans = channels()
+
+    # the tables against the rows: each channel between its rows, each pin
+    # and cap via on its net's track, each trunk across its net's tracks
+    pins = [[(net, x) for net, x, _ in r.pins] for r in rows]
+    for name, top_net, bot, side, x, y, ct, cb in CAPS:
+        pins["ABCDE".index(ct)].append((top_net, x + side + PAD))
+        pins["ABCDE".index(cb)].append((bot, x + 2.0))
+    for c, (r, tr, y_next) in enumerate(zip(rows, chans, ROW_Y[1:] + [1e9])):
+        ch = "ABCDE"[c]
+        assert ROW_Y[c] + r.top + 0.8 < TRACK_Y[c] + 1e-6, f"channel {ch} on its row"
+        assert max(y for y, _, _ in tr.values()) + 0.5 < y_next + 1e-6, f"channel {ch} on the next row"
+        for net, x in pins[c]:
+            assert net in tr and tr[net][1] - 1e-6 < x < tr[net][2] + 1e-6, f"channel {ch}: {net} at {x:.3f}"
+    for net in {n for tr in chans for n in tr} | set(RAIL.values()):
+        held = [tr[net] for tr in chans if net in tr]
+        xt = TRUNK.get(net)
+        assert len(held) == 1 if xt is None else all(x1 - 1e-6 < xt < x2 + 1e-6 for _, x1, x2 in held), \
+            f"{net}: no trunk, or one off a track"
+
+    for r, y in zip(rows, ROW_Y):
         cell.insert(draw.pya.DCellInstArray(r.cell.cell_index(), draw.pya.DTrans(0, y)))
-    xtr, ylo, yhi = p["trunks"], {}, {}
+    ylo, yhi = {}, {}
 
     def reach(net, y):
         ylo[net], yhi[net] = min(ylo.get(net, y), y), max(yhi.get(net, y), y)
 
     # pins up to their tracks; tracks; trunk joints
-    for c, (r, tracks) in enumerate(zip(rows, p["tracks"])):
+    for c, (r, tr) in enumerate(zip(rows, chans)):
         for net, x, y in r.pins:
-            yt = tracks[net][0]
-            vtrack("m3", x, p["yrow"][c] + y - 0.145, yt + 0.145, w=0.22)
+            yt = tr[net][0]
+            vtrack("m3", x, ROW_Y[c] + y - 0.145, yt + 0.145, w=0.22)
             via(x, yt, "m3", "m4")
-        for net, (yt, (x1, x2)) in tracks.items():
+        for net, (yt, x1, x2) in tr.items():
             track("m4", min(x1 - 0.15, x2 - 0.3), max(x2 + 0.15, x1 + 0.3), yt)
-            if net in xtr:
-                via(xtr[net], yt, "m3", "m4")
+            if net in TRUNK:
+                via(TRUNK[net], yt, "m3", "m4")
                 reach(net, yt)
     # tie strips to the supply trunks
-    for r, y in zip(rows, p["yrow"]):
-        net = r.rail
-        rect("m1", min(r.tie, xtr[net] - 0.3), y + 0.2, max(r.tie_end, xtr[net] + 0.3), y + 0.8)
-        via(xtr[net], y + 0.5, "m1", "m3")
-        reach(net, y + 0.5)
-    for net, x in xtr.items():
+    for r, y in zip(rows, ROW_Y):
+        x = TRUNK[r.rail]
+        rect("m1", min(r.tie, x - 0.3), y + 0.2, max(r.tie_end, x + 0.3), y + 0.8)
+        via(x, y + 0.5, "m1", "m3")
+        reach(r.rail, y + 0.5)
+    for net, x in TRUNK.items():
         vtrack("m3", x, ylo[net] - 0.2, yhi[net] + 0.2, w=0.3)
 
     # caps: bottom plates on a via to their track, top plates led to a pad
-    for name, top_net, bot, side, x, y, ct, cb in placed:
+    for name, top_net, bot, side, x, y, ct, cb in CAPS:
         pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
-        yb = p["tracks"][cb][bot][0]
-        yt = p["tracks"][ct][top_net][0]
-        assert y + 1.3 < yt < y + side - 1.3 and y < yb < y + side, f"{name}: its tracks moved off it"
+        yt, yb = chans["ABCDE".index(ct)][top_net][0], chans["ABCDE".index(cb)][bot][0]
+        assert y + 1.3 < yt < y + side - 1.3 and y < yb < y + side, f"{name}: its tracks are not under it"
+        xp = x + side + PAD
         via(x + 2.0, yb, "m4", "m5")
-        xp = x + side + 0.6 + CGAP / 2
         via(xp, yt, "m4", "m5")
         rect("m5", xp - 0.31, yt - 0.31, xp + 0.31, yt + 0.31)
         rect("topvia1", xp - 0.21, yt - 0.21, xp + 0.21, yt + 0.21)
         rect("tm1", x + side - 2.0, yt - 0.82, xp + 0.63, yt + 0.82)
 
-    # ports: the supplies on their trunks, the rest on their track in the
-    # highest channel that holds it
+    # ports: the supplies on their trunks, the rest mid-track (halves up on
+    # the grid) in the highest channel that holds it
     for net in PORTS:
         if net in ("VDD", "VSS"):
-            label("m3", xtr[net], ylo[net], net)
+            label("m3", TRUNK[net], ylo[net], net)
             continue
-        c = max(c for c, tr in enumerate(p["tracks"]) if net in tr)
-        yt, (x1, x2) = p["tracks"][c][net]
-        label("m4", (x1 + x2) / 2, yt, net)
-    print(f"rows {[round(r.x, 1) for r in rows]}, trunks {len(xtr)}, "
-          f"top {p['top']:.1f}, tracks {[len(t) for t in p['tracks']]}")
+        yt, x1, x2 = [tr[net] for tr in chans if net in tr][-1]
+        label("m4", ((x1 + x2) * 100 + 0.5) // 1 / 200, yt, net)
+    print(f"rows {[round(r.x, 1) for r in rows]}, trunks {len(TRUNK)}, tracks {[len(t) for t in chans]}")
 
 
 if __name__ == "__main__":
