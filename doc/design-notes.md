@@ -575,3 +575,66 @@ corner is named.
     four rounds, while the two short faults ended after 2.3 min and left six cores idle. make test now
     runs the mixer's sign-off at three jobs a core (JOBS, -j 24 on 8 cores), which keeps every core
     busy through the faults; the figures are the same.
+
+## 8. The loads, the IF buffer and the bias drawn
+
+The plan's section "Beyond the specification", item 1: each block drawn by its own script
+(`layout/trabim_load.py`, `trabim_ifbuf.py`, `trabim_bias.py`) and signed off alone
+(signoff/trabim_load.toml, trabim_ifbuf.toml, trabim_bias.toml); then the whole mixer on the four
+extracted blocks. "L" is the sign-off run of this work (`signoff run` on the four blocks'
+configurations, and on signoff/trabim.toml with `--only spec`, seven corners); "E" are runs of `signoff
+sim`, `signoff run` on one block's configuration and scratch decks while drawing.
+
+67. **The loads' fingers: two of 2 um, not four of 1 um.** Each load is drawn as parallel fingers, placed
+    D A B D [cap] D B A D about the axis, so both loads' centroids sit on it. In the kit's model (E, a
+    scratch deck at 0.53 mA), two fingers of 2 um in parallel read 0.29 % under one resistor of 4 um, at
+    every resistor corner and at -40, 27 and 85 C; four of 1 um read 0.87 % under. Two fingers a load keep
+    the error under the loads' own 2 % row. layout/extracted.py merges the fingers into one w=4u device,
+    so the extracted netlist does not carry the 0.29 %.
+68. **Kit rppd dummies stopped the extraction.** layout/extracted.py dropped shorted MOS dummies but
+    stopped on the dummy resistors ("resistors with no schematic device: VSS VSS VSS"). A first detour
+    drew the dummies as plain salicided poly, which failed DRC (Sal.d, the SalBlock against unrelated
+    poly) and then LVS (a PolyRes body without EXTBlock is no device). Fix: kit rppd dummies, both ends on
+    VSS, and layout/extracted.py drops a resistor whose two ends are one net, as it drops a shorted MOS.
+69. **LVS, not the loads' row, catches a load a finger short.** The fault load_finger draws xrlp without
+    its right-hand finger. LVS merges parallel resistor fingers and compares their width ("xrlp is rppd
+    W=4 L=11.8 in the schematic and W=2 L=11.8 in the layout"), and the extraction stops on the same
+    mismatch, so the row load_rdiff never sees it. A finger left out, one too many or one on the other
+    output moves the row's ratio by 17 to 50 % (E), far past its 2 %; LVS stops each first. The fault
+    names lvs as what catches it; its build redraws the layout alone.
+70. **signoff's LVS refuses the kit's isolbox.** The buffer's followers sit in isolation boxes (bulk on
+    source). signoff hands the cell to the kit's KLayout deck for its isolbox, and its schematic reader
+    then stops: "xicp uses isolbox, which is neither a defined subcircuit nor a device of the kit" (the
+    kit's diodes.lib defines it, and the benches simulate it). The kit's deck, run once outside signoff
+    (E), finds the four boxes but leaves each one's n-well terminal a net of its own. Fix: none in the
+    design; the item is open as a tool item (signoff/pending). The buffer's extraction matches the layout
+    against the schematic less the four isolbox lines (Magic finds the p-well under each box, the
+    device's bulk), and layout/extracted.py puts the four boxes back from the schematic.
+71. **The buffer's devices sat too near their boxes' edges.** DRC: nmosi.b and nmosi.c (an active inside
+    an isolbox needs 1.24 um of buried-layer enclosure and 0.39 um from the n-well ring). Fix: each device
+    0.6 um inside its p-well, its tie beside it; the box is the kit's PCell turned a quarter so that its w
+    runs along the fingers.
+72. **The buffer's outputs saw different wiring.** First cut: IFP 14.3 fF to VSS, IFN 18.2 fF, from the
+    order of the tracks over the shared sink row (ABBAABBA). Fix: IFP's tracks at 2 and 6 um, IFN's at 4
+    and 8, each beside a VSS track; the two sides now agree within 0.05 fF (E).
+73. **The buffer's bench printed a gain of zero.** `ac lin 1 {fif} {fif}` inside `.control` is not
+    expanded by ngspice: the run swept nothing and a_buf printed 0 with no error line. Fix: the frequency
+    written as 20meg. A zero would have failed the row, not passed it.
+74. **The bias's RH read 2 % high in twelve-micron segments.** Each rppd segment's two ends add about
+    35 ohm; nine segments of RH (108 um) added 2 %, and I_R fell 1.5 % at the hot corners, where the load
+    replica sets it. Fix: RH in two segments of 54 um beside the rows; the bias's row is within 0.2 % of
+    the schematic at every corner (E). The rhigh resistors keep their short segments (each end about 160
+    ohm, 1 % on RA, RB, RVB, RQ and RWD): RA and RB move together, so the servo's target does not, and the
+    wake pulse is 0.9 % longer.
+75. **The bias's first plan was 128 um tall against 105.** Every net's Metal3 trunk stood in one column
+    at the right, so every Metal4 track ran there and no two nets shared a track height. Fix: each trunk
+    near its pins, tracks sharing a height where their spans leave room, resistor segments about 12 um.
+    The first cut computed that plan (a search for each trunk's x, tracks assigned from the left edge),
+    which is a router; the script now holds it as the designer's tables (rows' y, a line of nets a
+    Metal4 track, each trunk's x, each cap's place), with checks that stop on a track or trunk that
+    misses a pin, and draws the same GDS (KLayout's XOR, every layer: no difference, E). One label moved
+    by 5 nm on the way: its track's midpoint fell on half a grid step, and labels now round half up.
+76. **Two one-segment resistors were shorted.** RCL and R4 had both wiring stubs at the same x: LVS found
+    1 rppd against 3. Fix: the two stubs side by side. The other first-cut DRC findings (pSD gaps between
+    PMOS of unequal width, a 0.01 um well jog against the buried-layer rule, a PMOS in a well with no tie,
+    implants between resistor chains, small Metal1 and Metal4 areas) each took one drawing change.
