@@ -17,7 +17,10 @@
 #     terminals, inside its subcircuit where the cell has blocks (the
 #     core's xgm, xbl, xqd), so that v(xcore.xqd.glp) and
 #     @n.xcore.xgm.xmt1.nsg13_lv_nmos[ids] reach both netlists;
-#   - every capacitor stays as Magic wrote it, at the top of the cell;
+#   - every capacitor of CMIN or more stays as Magic wrote it, at the top
+#     of the cell; smaller ones go, as Magic's own cthresh would drop them.
+#     The bias's 729 capacitors under 0.1 fF hold 0.9 % of its capacitance
+#     and tripled every transient bench's time;
 #   - the kit's isolbox, which Magic does not extract (it finds the p-well
 #     under it, each device's bulk), is taken from the schematic;
 #   - pre_layout stays 1: Magic's capacitance is the wiring outside the
@@ -33,6 +36,7 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RES = ("rppd", "rhigh", "rsil")
 SUM = ("w", "as", "ad", "ps", "pd")
 UNDRAWN = ("isolbox",)                          # devices Magic does not extract
+CMIN = 0.1e-15                                  # smallest capacitor kept, F
 
 
 def fail(reason):
@@ -137,12 +141,21 @@ def main(cell, src, dst):
     named = {n.lower() for k in sch for part in k[1:-1] for n in ([part] if isinstance(part, str) else part)}
     named |= {p.lower() for p in ports}
     merged, caps, other, loose = {}, [], [], []
+    small, total = 0.0, 0.0
     for line in open(src):
         words = line.split()
         if not words or words[0].startswith("*") or words[0].startswith("."):
             continue
-        if words[0][0] in "CcRr":
-            (caps if words[0][0] in "Cc" else other).append(line.rstrip())
+        if words[0][0] in "Cc":
+            c = value(words[3])
+            total += c
+            if c < CMIN:
+                small += c
+            else:
+                caps.append(line.rstrip())
+            continue
+        if words[0][0] in "Rr":
+            other.append(line.rstrip())
             continue
         nets, model, par = split(words)
         if model in MOS and len(set(nets)) == 1 or model in RES and nets[0].lower() == nets[1].lower():
@@ -228,7 +241,8 @@ def main(cell, src, dst):
         out += lines(inst, flat) + [f".ends {sub}_drawn", ""]
     open(dst, "w").write("\n".join(out))
     fingers = sum(d.get("ng", 0) for d in merged.values())
-    print(f"{dst}: {fingers} fingers in {len(merged)} devices, {len(caps)} capacitors")
+    print(f"{dst}: {fingers} fingers in {len(merged)} devices, {len(caps)} capacitors "
+          f"({100 * small / total if total else 0:.1f} % of the capacitance, under {CMIN * 1e15:g} fF, dropped)")
 
 
 if __name__ == "__main__":
