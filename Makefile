@@ -6,7 +6,7 @@
 # gds             the four drawn blocks' layouts, build/layout/CELL.gds
 # layout          the layouts, their extraction and the netlists the benches simulate
 # layout-png      doc/CELL_layout.png of each drawn block
-# iip3-extracted  two-tone IIP3 on the extracted core at tt, recorded in doc/records/
+# iip3-extracted  two-tone IIP3 on the extracted blocks at tt, recorded in doc/records/
 # crossings       the crossed corners, once on a block change (not in CI)
 # model-test      the model's self-test under Icarus and Verilator
 # bleed-sweep     bleed 0 to 70 %: gain, IIP3, switch headroom at 1.08 V (record)
@@ -60,7 +60,7 @@ layout-png: gds
 	for cell in $(BLOCKS); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png \
 	  || exit 1; done
 
-# Bench twotone on the extracted core at tt, its figure and verdict written to doc/records/ (not in CI).
+# Bench twotone on the extracted blocks at tt, its figure and verdict written to doc/records/ (not in CI).
 iip3-extracted: layout
 	python3 benches/record_iip3.py
 
