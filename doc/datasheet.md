@@ -14,9 +14,10 @@ rppd resistors' corner, so the loads' drop holds from corner to corner (section 
 A CMOS pin PD turns the mixer off, with IREF clamped to VDD so that the reference gives no current, and
 a wake pulse made inside the bias brings it back within 2 us of PD falling (section 7).
 
-The blocks, one subcircuit a file in `cells/`, are shown below; the transconductor, bleed sources and quad
-(trabim_core, with their coupling caps and bias resistors) are drawn by `layout/trabim_core.py`, DRC and
-LVS clean, and every figure of section 4 comes from the extracted core.
+The blocks, one subcircuit a file in `cells/`, are shown below. Each of the four is drawn by a script of
+its own (section 11): the core (trabim_core: the transconductor, bleed sources and quad with their
+coupling caps and bias resistors), the loads, the IF buffer and the bias; every figure of sections 4 to 8
+comes from the four extracted blocks, with only the top's wiring schematic.
 
 ```
  IREF, PD -> trabim_bias -> VBN VBNC VBP VBPC VRF VLO; GP GN (wake switches); WKB PDI -> trabim_ifbuf
@@ -24,10 +25,6 @@ LVS clean, and every figure of section 4 comes from the extracted core.
  RFP,RFN -> trabim_gm (RF coupling, pair, tails, Rdeg) -> XP,XN <- trabim_bleed (cascoded PMOS)
  OP,ON -> trabim_ifbuf (coupled NMOS followers, sinks) -> IFP,IFN
 ```
-
-The drawn core is 151 x 93 um (14,108 um2), with 778 fF of extracted wiring:
-
-![trabim_core layout](trabim_core_layout.png)
 
 ## 2. Pins
 
@@ -59,48 +56,51 @@ The specification's conditions, and the corners at which every row is judged, ar
 
 ## 4. Results over corners
 
-The table gives each row of the specification at each corner, from run P, the sign-off run of the
-power-down work (`signoff run signoff/trabim.toml --only spec`, build/signoff/trabim/spec/values.csv; CI
-runs the same with the faults), with the core extracted from its layout and the bias, loads and buffer as
-schematic. "Model" marks the
-rows that the specification takes from the real-number model, whose parameters the bench `model`
-measures at the same corner; "extracted" marks the rows on the transistors.
+The table gives each row of the specification at each corner, from run L, the sign-off run of the whole
+mixer drawn (`signoff run signoff/trabim.toml --only spec`, build/signoff/trabim/spec/values.csv; CI runs
+the same with the faults), with all four blocks extracted from their layouts. "Model" marks the rows that
+the specification takes from the real-number model, whose parameters the bench `model` measures at the
+same corner; "extracted" marks the rows on the transistors.
 
 | row | limit | source | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs | state |
 |---|---|---|---|---|---|---|---|---|---|---|
-| conversion gain, dB | 10 to 17 | extracted | 12.16 | 11.19 | 12.75 | 12.68 | 11.03 | 10.84 | 10.53 | met |
-| IIP3, dBm | at least -8 | model | -6.32 | -7.18 | -7.48 | -6.68 | -7.10 | -7.17 | -6.93 | met |
-| input P1dB, dBm | at least -20 | model | -16.93 | -16.96 | -18.40 | -17.64 | -16.72 | -16.93 | -16.54 | met |
-| model's gain less the transistors', dB | at most 1 | model | 0.003 | 0.010 | 0.008 | 0.000 | 0.008 | 0.005 | 0.002 | met |
-| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | extracted | 59.64 | - | - | - | - | - | - | met |
+| conversion gain, dB | 10 to 17 | extracted | 12.13 | 11.15 | 12.71 | 12.64 | 10.99 | 10.80 | 10.49 | met |
+| IIP3, dBm | at least -8 | model | -6.30 | -7.13 | -7.44 | -6.65 | -7.05 | -7.12 | -6.90 | met |
+| input P1dB, dBm | at least -20 | model | -16.92 | -16.94 | -18.39 | -17.62 | -16.67 | -16.89 | -16.50 | met |
+| model's gain less the transistors', dB | at most 1 | model | 0.004 | 0.011 | 0.010 | 0.000 | 0.008 | 0.006 | 0.002 | met |
+| LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | extracted | 61.37 | - | - | - | - | - | - | met |
 | supply power, reference included, mW | at most 9 | extracted | 5.61 | - | - | - | - | - | - | met |
-| DSB noise figure, an estimate, dB | at most 12 (stretch) | extracted | 7.41 | 8.48 | 6.66 | 6.39 | 7.91 | 8.70 | 8.26 | met, as an estimate |
+| DSB noise figure, an estimate, dB | at most 12 (stretch) | extracted | 7.42 | 8.49 | 6.66 | 6.40 | 7.92 | 8.71 | 8.28 | met, as an estimate |
 
 The transistors' own figures stand beside the model's in the same run, for the rows that the model
 carries, with the drawn core's transconductance (signoff/trabim_core.toml, one bound a resistor corner):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| two-tone IIP3 on transistors, dBm | -6.32 | -7.17 | -7.48 | -6.67 | -7.10 | -7.17 | -6.92 |
-| IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.99 | 3.04 | 3.00 | 2.98 | 3.03 | 3.03 | 3.01 |
-| input P1dB on transistors, dBm | -15.57 | -17.04 | -16.79 | -15.77 | -16.82 | -17.01 | -16.45 |
+| two-tone IIP3 on transistors, dBm | -6.30 | -7.13 | -7.44 | -6.64 | -7.04 | -7.10 | -6.89 |
+| IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.99 | 3.03 | 3.00 | 2.98 | 3.03 | 3.04 | 3.01 |
+| input P1dB on transistors, dBm | -15.55 | -17.00 | -16.76 | -15.75 | -16.78 | -16.97 | -16.41 |
 | core transconductance, mS (at least 9.8; 11.7 with low loads) | 12.49 | 10.97 | 11.93 | 13.72 | 12.58 | 10.79 | 12.43 |
 
-The two-tone IIP3 on the extracted core at tt also has its own record, `doc/records/iip3_extracted.md`
-(`make iip3-extracted`). The bench runs each tone level three times with the tones' phases turned by 120
+The two-tone figures are bench twotone's deck as bench model runs it at each corner; the same bench run
+alone on the extracted blocks at tt has its own record, `doc/records/iip3_extracted.md` (`make
+iip3-extracted`). The bench runs each tone level three times with the tones' phases turned by 120
 degrees, and once with the tones off, so that the IF buffer's slow settling cancels out of the products
-(design notes, note 41).
+(design notes, note 41). Against run P, where the bias, loads and buffer were schematic, no figure of
+these tables moves by more than 0.06 dB but the LO leakage's worst sample (59.64 dB in run P), whose 30
+samples are other mismatch draws on the drawn blocks (design notes, note 78).
 
 ## 5. Linearity
 
-Every corner's two-tone IIP3 lies between -6.3 and -7.5 dBm, at least 0.5 dB above the specification's
--8 dBm, with the gain between 10.5 and 12.8 dB (section 4). Three things set it: the pair's cubic, which
+Every corner's two-tone IIP3 lies between -6.3 and -7.4 dBm, at least 0.5 dB above the specification's
+-8 dBm, with the gain between 10.5 and 12.7 dB (section 4). Three things set it: the pair's cubic, which
 the degeneration (36.7 ohm, gm Rdeg / 2 of about 0.35) holds down; the quad's commutation of a signal
 current that is large against the switches' 0.42 to 0.58 mA a pair, which the loads' DC drop sets at a
 given gain; and, at the hot 1.08 V corners, the on switch's headroom at the LO peaks, about 1.2 dB of IIP3
 for each 10 % of tail current (design notes, note 45). The worst intercept plus the least gain over the
-seven corners is 3.05 dB in run P (-7.48 dBm at ss_cold, 10.53 dB at ff_hot_bcs), against the 2.0 dB that the specification's -8 dBm and 10 dB need together; it
-was 1.27 dB before the revision after the corners. The levers that brought it, in the design notes'
+seven corners is 3.05 dB in run L (-7.44 dBm at ss_cold, 10.49 dB at ff_hot_bcs), against the 2.0 dB
+that the specification's -8 dBm and 10 dB need together; it was 1.27 dB before the revision after the
+corners. The levers that brought it, in the design notes'
 order (section 6 of the notes; E exploration runs, S this sign-off):
 
 | step | least gain, dB | worst IIP3, dBm | frontier, dB |
@@ -123,24 +123,24 @@ a replica of the loads, carrying one tail unit's copy, drops 0.8 (VDD - S), S th
 source level. Both follow 1/R_rppd, so the loads' drop holds over the resistor corner: 0.36 to 0.42 V at
 crossing over the seven corners (0.30 to 0.39 V before the revision). The servo binds at the hot 1.08 V
 corners, the clamp at tt and the cold ones. The figures are bench `oppoint`'s at crossing (both LO
-phases at VLO), from run P:
+phases at VLO), from run L:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| I_R, uA | 50.0 | 44.4 | 40.1 | 50.7 | 53.2 | 44.5 | 53.3 |
+| I_R, uA | 50.0 | 44.4 | 40.1 | 50.7 | 53.1 | 44.4 | 53.2 |
 | I_R over 50 uA x 260 / rsh_rppd | 1.00 | 0.98 | 0.88 | 0.91 | 0.96 | 0.98 | 0.96 |
 | binding limb | clamp | servo | clamp | clamp | servo | servo | servo |
 | tail current from 30 I_R, % | +0.2 | +0.3 | -2.3 | -0.0 | +0.3 | +2.2 | +2.2 |
 | tail Vds less its Vdsat, mV | +5 | -0 | +3 | +11 | -3 | +7 | +4 |
 | bleed share b_eff | 0.644 | 0.637 | 0.636 | 0.651 | 0.637 | 0.643 | 0.643 |
-| loads' drop, V | 0.418 | 0.420 | 0.364 | 0.372 | 0.414 | 0.422 | 0.416 |
-| on switch's Vds less Vdsat at the LO peak, mV | 243 | 95 | 244 | 453 | 91 | 73 | 89 |
+| loads' drop, V | 0.418 | 0.420 | 0.364 | 0.372 | 0.414 | 0.421 | 0.415 |
+| on switch's Vds less Vdsat at the LO peak, mV | 243 | 95 | 244 | 452 | 91 | 74 | 89 |
 
 The stack at ss_hot, from the ground up: tail 0.159 V, pair at the lowest X 0.192 V, X ripple over an LO
-cycle 0.026 V, on switch at the highest X 0.282 V, loads 0.420 V, in all 1.08 V. Every bias device held
+cycle 0.027 V, on switch at the highest X 0.282 V, loads 0.420 V, in all 1.08 V. Every bias device held
 saturated keeps at least 9 mV over PSP's vdss (MN5 at ss_hot_rlow); the replicas at the tail's knee and
 the diodes stand apart (design notes 47 and 48). The bias starts from a supply ramp and from zero and off
-states within 1e-4 % at 20 us (bench startup); the servo's phase margin is 84 to 102 degrees (bench
+states within 1e-4 % at 20 us (bench startup); the servo's phase margin is 83 to 101 degrees (bench
 servo), the older bias loop's return ratio at most 0.071 (bench startup). Supply power at tt is 5.61 mW,
 the reference included.
 
@@ -155,17 +155,17 @@ from PD's edge by an rhigh RC closes switches across the gate-bias resistors (VR
 buffer's gates) and across the tail reference's level shift, and ties the cascode line GB to VBN, so the
 bias and the coupling caps settle while the pulse lasts; the switches are open in operation and are in
 every bench. The off current is read with RF and LO at rest (their pins are AC-coupled). The figures
-at every corner are from run P (section 4), benches powerdown and wakeup:
+at every corner are from run L (section 4), benches powerdown and wakeup:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
 |---|---|---|---|---|---|---|---|
 | supply current with PD high, reference included, uA (at most 1 at tt, 10 hot) | 0.054 | 0.131 | 0.0005 | 0.021 | 0.132 | 1.90 | 1.94 |
 | PD threshold, V (supply current at half, PD swept up) | 0.622 | 0.557 | 0.548 | 0.683 | 0.557 | 0.567 | 0.567 |
 | farthest gate line from its off rail with PD high, mV (at most 20) | 0.3 | 0.7 | 8.4 | 3.5 | 0.7 | 3.4 | 3.4 |
-| power-down entry, PD rising to under 10 uA, ns | 93 | 143 | 103 | 62 | 143 | 128 | 106 |
-| wake pulse, PD falling to WK through 0.5 V, us | 0.86 | 1.03 | 1.36 | 0.68 | 0.62 | 1.03 | 0.51 |
-| conversion gain 2 us after PD falls, dB | 12.165 | 11.203 | 12.769 | 12.677 | 11.029 | 10.859 | 10.530 |
-| the same less the settled mixer's, dB (at most 0.5) | 0.005 | 0.016 | 0.023 | 0.001 | 0.001 | 0.020 | 0.001 |
+| power-down entry, PD rising to under 10 uA, ns | 96 | 146 | 106 | 65 | 146 | 131 | 108 |
+| wake pulse, PD falling to WK through 0.5 V, us | 0.89 | 1.07 | 1.42 | 0.70 | 0.65 | 1.06 | 0.53 |
+| conversion gain 2 us after PD falls, dB | 12.133 | 11.167 | 12.738 | 12.643 | 10.995 | 10.824 | 10.493 |
+| the same less the settled mixer's, dB (at most 0.5) | 0.005 | 0.015 | 0.026 | 0.001 | 0.000 | 0.020 | 0.001 |
 
 The gain is read in one 50 ns window at 2 us after PD falls, RF and LO starting 5 ns before it, against
 bench conversion's measure of the settled mixer in the same deck. From the power-down state the tail
@@ -175,8 +175,8 @@ read at the operating point, hold after power-down. The timing an integrator nee
 
 | event | time |
 |---|---|
-| PD rises: supply current under 10 uA | at most 143 ns |
-| PD falls: conversion gain within 0.5 dB of its settled value | 2 us (read there: within 0.023 dB) |
+| PD rises: supply current under 10 uA | at most 146 ns |
+| PD falls: conversion gain within 0.5 dB of its settled value | 2 us (read there: within 0.026 dB) |
 | PD held high before it falls again | 5 us as tested; a shorter power-down charges the pulse's delay only in part and shortens the pulse (not measured) |
 | VDD rises with PD low | no wake pulse: the bias starts by its start-up paths, within 1 % 0.5 us after a 5 us supply ramp ends and 3.3 us after a start from zero with VDD up, at tt (bench startup, run P); hold PD high while VDD rises and release it to wake within 2 us |
 
@@ -184,8 +184,8 @@ read at the operating point, hold after power-down. The timing an integrator nee
 
 The noise figure is an estimate, not a measurement of a noisy transient: bench `noise` runs .noise on the
 RF side at 2.44 GHz and on the loads and buffer at 20 MHz, with the switches held at crossing and fully
-steered, and weights the two states by the LO's wave. It reads 6.39 dB (ff_cold) to 8.70 dB (ff_hot_wcs)
-double-sideband, against the specification's stretch bound of 12 dB (run `make test`); at tt it is 1.2 dB
+steered, and weights the two states by the LO's wave. It reads 6.40 dB (ff_cold) to 8.71 dB (ff_hot_wcs)
+double-sideband, against the specification's stretch bound of 12 dB (run L); at tt it is 1.2 dB
 above the design before the revision after the corners, which had 11.4 ohm of degeneration where this one
 has 36.7.
 
@@ -225,15 +225,62 @@ note 37). The model's conversion ran 400 to 600 times faster than the transistor
 before the revision, run_time_ratio 0.0024 and 0.0017 in two runs; the ratio moves with the machine's
 load).
 
-## 11. Known limitations
+## 11. Layout
 
-- The quad-source node carries 381 to 397 fF after extraction (plan: 150 fF), its pole 5.5 to 6.3 GHz;
+Each block is drawn by one short KLayout script in `layout/` (`make layout` draws and extracts all four)
+and signed off alone by its configuration of kind analog: the kit's DRC, LVS, Magic's extraction with
+capacitance only, the project's count of the latch-up tie rule LU.b and of the wide-metal spacing rules,
+and one row on the block alone at the seven corners. The table gives each block's figures from run L
+(`signoff run signoff/CELL.toml`).
+
+| block | size, um | area, um2 | extracted wiring, fF | DRC markers | LVS | LU.b, wide spacing | own row | limits | tt | worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| trabim_core | 151 x 93 | 14,108 | 778 | 0 | matched | 0, 0 | transconductance, mS | 9.8; 11.7 low loads | 12.49 | 10.79 ff_hot_wcs |
+| trabim_load | 52.1 x 30.2 | 1,575 | 54 | 0 | matched | 0, 0 | differential resistance over two kit rppd | 0.98 to 1.02 | 1.000 | 1.000 |
+| trabim_ifbuf | 154 x 115.9 | 17,849 | 322 | 0 | open (tool), stand-in matched | 0, 0 | gain into the IF load | at least 0.9 | 0.922 | 0.912 ff_hot_bcs |
+| trabim_bias | 141.8 x 97.8 | 13,865 | 1,642 | 0 | matched | 0, 0 | I_R over 50 uA x 260 / rsh_rppd | 0.85 to 1.05 | 1.000 | 0.883 ss_cold |
+
+The loads' row reads 1.000 because the extracted netlist holds each load's two fingers as one device of
+their summed width and no wiring resistance; a load drawn a finger short stops at LVS first (the planted
+fault load_finger). signoff's LVS stops on the kit's isolbox in the buffer's schematic; the buffer's
+extraction, which Magic and netgen match against the schematic less its four isolboxes, stands in
+(`signoff/pending`, a tool item). Each block's layout follows.
+
+The core: the RF coupling caps left and right, the tails in two matched rows under Rdeg, the pair in one
+interdigitated row with dummies, the quad in two common-centroid rows (ABBA over BAAB), the LO coupling
+caps and their rhigh beside it, the bleed sources and their cascodes in one n-well at the top.
+
+![trabim_core layout](trabim_core_layout.png)
+
+The loads: two rppd fingers of 2 um a load, D A B D [C_IF] D B A D about the mixer's axis, with kit
+rppd dummies on VSS at both ends of each half.
+
+![trabim_load layout](trabim_load_layout.png)
+
+The IF buffer: mirrored about its axis; each follower and the device that feeds its drain in isolation
+boxes of their own, the sinks interleaved in one row (ABBAABBA), the coupling caps and gate-bias rhigh
+below, IFP's and IFN's tracks each beside a VSS track, so that both outputs see the same wiring.
+
+![trabim_ifbuf layout](trabim_ifbuf_layout.png)
+
+The bias: five device rows with tie strips and wiring channels; the VBN mirror's eleven units in one row
+symmetric about its centre with dummies, the vq mirror in two-finger units symmetric about MPW, the
+clamp's PMOS pair and the servo's OTA pair in ABBA units, the resistors as segment chains, the MIM
+decoupling caps over the rows.
+
+![trabim_bias layout](trabim_bias_layout.png)
+
+## 12. Known limitations
+
+- The quad-source node carries 381 to 396 fF after extraction (plan: 150 fF), its pole 5.5 to 6.3 GHz;
   half of its wiring would buy about 0.2 dB of gain at the least-gain corner (design notes, note 51).
 - The bias's PMOS side has thin room at ss_hot_rlow (85 C, 1.08 V, low resistors): the bleed sources
   and the VBPC sink share 27 mV over PSP's vdss (+17 and +9 mV, MP1 and MN5).
 - The tail current follows the reference within -2.3 to +2.2 %, and at the cold corners the clamp runs
   9 to 12 % under 50 uA x 260 / rsh_rppd (section 6).
-- Only the core is drawn: the bias (with the power-down logic and switches), loads and buffer are
-  simulated as schematic, and their wiring is not in the figures.
-- The wake pulse is an rhigh RC, 0.51 to 1.36 us over the corners (section 7).
+- The blocks are signed off alone, and the mixer's benches join their extracted netlists through the
+  top's schematic wiring: the wiring between the blocks, and their coupling to one another, are not in
+  the figures.
+- The IF buffer's LVS runs outside signoff (section 11).
+- The wake pulse is an rhigh RC, 0.53 to 1.42 us over the corners (section 7).
 - The model's P1dB is pessimistic by up to 1.9 dB at the cold corners (section 10).

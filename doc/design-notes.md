@@ -638,3 +638,27 @@ sim`, `signoff run` on one block's configuration and scratch decks while drawing
     1 rppd against 3. Fix: the two stubs side by side. The other first-cut DRC findings (pSD gaps between
     PMOS of unequal width, a 0.01 um well jog against the buried-layer rule, a PMOS in a well with no tie,
     implants between resistor chains, small Metal1 and Metal4 areas) each took one drawing change.
+77. **The extracted bias tripled every transient bench.** Bench conversion at tt took 133 s with the four
+    blocks extracted against 40 s with the core alone; the loads and the buffer added nothing, the bias
+    all of it (E, one block extracted at a time). Its 1271 capacitors, 1133 of them between two signal
+    nets, were the cause: without them the run took 7.3 s against 23.6 s in a 10 ns scratch deck, and
+    729 of them, each under 0.1 fF, hold 0.9 % of the bias's capacitance. Fix: layout/extracted.py drops
+    every capacitor under 0.1 fF, as Magic's own threshold would (the core loses 0.2 % of its
+    capacitance, the loads 1.0 %, the buffer 0.2 %); the bench takes 55 s, and the gain reads 12.128 dB
+    against 12.127 with every capacitor (E).
+78. **The LO leakage's worst sample moved from 59.64 to 61.37 dB.** Run L against run P, the only row of
+    the specification that moved by more than 0.06 dB. The 30 samples are other draws, not another
+    circuit: the extracted bias holds 52 resistor segments where its schematic has 14 resistors, and
+    the buffer and loads other instances too, so the fixed seeds hand the devices other mismatch values.
+    The same bench with only the core extracted (E, signoff sim at tt, 30 samples) gives run P's 59.64
+    dB again (sample 20); sample by sample the two runs correlate at 0.34, and their means, 68.4 and 69.3
+    dB with a spread of 4.3 and 4.2 dB, lie within one standard error of their difference (1.1 dB). Fix:
+    none; the row holds 26 dB over its 35 dB in either draw.
+79. **The drawn bias lengthens the wake pulse by 3 to 5 %.** Run L against run P: 0.89 us at tt (0.86),
+    1.42 us at ss_cold (1.36), 0.53 us at ff_hot_bcs (0.51). RWD is drawn as 15 rhigh segments whose
+    ends add 0.9 % (note 74), and its chain carries 128 fF of wiring, 34 fF of it on pd2, against the 2
+    pF MIM cap that sets the delay. The wake-up row reads the gain 2 us after PD falls and holds
+    (0.026 dB at most, ss_cold). Two of the project's rows move by more than 10 % while staying at the
+    transient's own resolution, a thousandth of their 1 % bound: the tail current after start-up from
+    power-down and after two toggles, 0.0001 to 0.0004 % of its operating point (run P 0.0000 to 0.0003
+    %). Fix: none needed.
