@@ -2,12 +2,14 @@
 *******************************************************************************
 * compression.sp   input 1 dB point and IF swing per side
 *******************************************************************************
-* RF at 2.44 GHz stepped up from -40 dBm by 2 dB, LO 2.42 GHz; the conversion
-* gain at each level as the conversion bench reads it (IF load over gates, one
-* 50 ns period after 5 ns). p1db_tr_dbm is the available power where the gain
-* is 1 dB under its -40 dBm value, interpolated between the two levels that
-* bracket it; no bracket up to -6 dBm prints no figure, and the row fails.
-* The IF swing per side is the 20 MHz amplitude at OP and at ON, averaged.
+* RF at 2.44 GHz at -40 dBm, then from -22 dBm up by 2 dB, LO 2.42 GHz; the
+* conversion gain at each level as the conversion bench reads it (IF load
+* over gates, one 50 ns period after 5 ns). p1db_tr_dbm is the available
+* power where the gain is 1 dB under its -40 dBm value, interpolated between
+* the two levels that bracket it; no bracket up to -6 dBm prints no figure,
+* and the row fails. The IF swing per side is the 20 MHz amplitude at OP and
+* at ON, averaged. Bench model runs this deck and prints both figures for
+* the sign-off; make demo runs it alone.
 .include ../cells/trabim.spice
 .include lo_source.spice
 
@@ -44,13 +46,14 @@ bons  ons   0  v={v(xdut.on)*sin(2*pi*fif*(time-5n))}
 *---- sweep -------------------------------------------------------------------
 .control
 save v(ifc) v(ifs) v(rfc) v(rfs) v(opc) v(ops) v(onc) v(ons)
-let pin = vector(18)
-let cg = vector(18)
-let vside = vector(18)
+let pin = vector(10)
+let cg = vector(10)
+let vside = vector(10)
 let k = 0
 let n = 0
-* stop once past the 1 dB point and past -20 dBm
-foreach lvl -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6
+* -40 dBm the small-signal gain, then 2 dB steps from -22 dBm, 5 dB under
+* the lowest P1dB; stop once past the 1 dB point and past -20 dBm
+foreach lvl -40 -22 -20 -18 -16 -14 -12 -10 -8 -6
   alterparam prf_dbm = $lvl
   reset
   * 10 ps steps: within 0.03 dB of 2 ps on P1dB (design notes)
@@ -93,9 +96,17 @@ end
 let cg_small_db = cg[0]
 print cg_small_db
 * gain and swing at -20 dBm, the limit's level
-if n > 10
-  let cg_m20_db = cg[10]
-  let vside_m20_v = vside[10]
+let j = 0
+let m20 = -1
+while j < n
+  if pin[$&j] eq -20
+    let m20 = j
+  end
+  let j = j + 1
+end
+if m20 >= 0
+  let cg_m20_db = cg[$&m20]
+  let vside_m20_v = vside[$&m20]
   print cg_m20_db vside_m20_v
 end
 if found > 0

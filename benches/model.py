@@ -3,16 +3,17 @@
 # ------------------------------------------------------------------------------
 # A command bench of signoff/trabim.toml, run once a corner. It simulates the
 # project's block benches on $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner's
-# models, the extracted core and the other cells), takes the model's
-# parameters from them, runs the model (model/trabim_model.sv) for its
-# two-tone test, input sweep and 20 MHz conversion, and prints iip3_dbm,
+# models and the extracted blocks), takes the model's parameters from them,
+# runs the model (model/trabim_model.sv) for its two-tone test, input sweep and 20 MHz conversion, and prints iip3_dbm,
 # p1db_dbm and cg_error_db against the transistors' own conversion gain.
 #   gm           a1, the switch current (1 - b) I_D, k_in; a3 of the DC fit
-#   twotone      the transistors' IIP3 and slope: a3 of the model
+#   twotone      the transistors' IIP3 and slope: a3 of the model; the
+#                project's rows iip3_transistors and im3_slope
 #   gainloss     the transimpedance zt at 20 and 100 MHz and a_buf (IF load
 #                over OP/ON at 20 MHz); then, in a second run, c at each LO
 #                amplitude from the core's IF current in the running mixer
-#   compression  the transistors' gain against level: v_lim and p
+#   compression  the transistors' gain against level: v_lim and p; the
+#                rows p1db_transistors and rv1_if_swing_m20
 #   conversion   the transistors' gain, the reference of cg_error_db, and
 #                i_dd, the mean supply current with the LO running
 # MODEL_LO lists the LO amplitudes for c (default 0.4; make model-sweeps
@@ -31,7 +32,6 @@ NETLIST = os.environ.get("SIGNOFF_NETLIST")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 LO_LIST = os.environ.get("MODEL_LO", "0.4").split()
 SIM = os.environ.get("MODEL_SIM", "verilator")
-LEVELS = "-40 -22 -19 -17 -15 -13"            # dBm, compression for v_lim
 P_SET = (4, 6, 8)                               # limiter sharpness tried
 
 
@@ -203,9 +203,9 @@ def main():
     i_dd = one(cv, "idd_ma", "conversion") * 1e-3
     t_tr = cv["_seconds"][0]
 
-    cp = spice("compression", [(
-        "foreach lvl -40 -38 -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6",
-        f"foreach lvl {LEVELS}")])
+    cp = spice("compression")
+    p1db_tr = one(cp, "p1db_tr_dbm", "compression")
+    vside_m20 = one(cp, "vside_m20_v", "compression")
     tr_curve = [(float(a), float(b)) for a, b in
                 re.findall(r"level (-?[\d.]+) dBm: gain (-?[\d.eE+-]+) dB", cp["_text"])]
     if len(tr_curve) < 3:
@@ -276,6 +276,8 @@ def main():
     print(f"i_dd_ma            = {i_dd * 1e3:.4f}")
     print(f"iip3_tr_dbm        = {iip3_tr:.3f}")
     print(f"im3_slope_tr       = {slope:.3f}")
+    print(f"p1db_tr_dbm        = {p1db_tr:.3f}")
+    print(f"vside_m20_v        = {vside_m20:.5f}")
     print(f"cg_tr_db           = {cg_tr:.3f}")
     print(f"model_im3_slope    = {two['im3_slope']:.3f}")
     print(f"cg_model_db        = {con['cg_db']:.3f}")

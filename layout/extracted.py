@@ -21,6 +21,10 @@
 #     of the cell; smaller ones go, as Magic's own cthresh would drop them.
 #     The bias's 729 capacitors under 0.1 fF hold 0.9 % of its capacitance
 #     and tripled every transient bench's time;
+#   - a net with no DC path goes with its capacitors: Magic makes one of
+#     each resistor's body (Rfloat, 1e15 ohm to ground), whose capacitors
+#     run nearly all to VSS; what it couples between two other nets is
+#     under 0.1 fF;
 #   - the kit's isolbox, which Magic does not extract (it finds the p-well
 #     under it, each device's bulk), is taken from the schematic;
 #   - pre_layout stays 1: Magic's capacitance is the wiring outside the
@@ -141,7 +145,7 @@ def main(cell, src, dst):
     named = {n.lower() for k in sch for part in k[1:-1] for n in ([part] if isinstance(part, str) else part)}
     named |= {p.lower() for p in ports}
     merged, caps, other, loose = {}, [], [], []
-    small, total = 0.0, 0.0
+    small, total, floating, cfloat = 0.0, 0.0, set(), 0.0
     for line in open(src):
         words = line.split()
         if not words or words[0].startswith("*") or words[0].startswith("."):
@@ -153,6 +157,9 @@ def main(cell, src, dst):
                 small += c
             else:
                 caps.append(line.rstrip())
+            continue
+        if words[0].startswith("Rfloat"):
+            floating.add(words[1])
             continue
         if words[0][0] in "Rr":
             other.append(line.rstrip())
@@ -195,6 +202,13 @@ def main(cell, src, dst):
             loose.remove((s[0], s[1], model))
     if loose:
         fail(f"resistors with no schematic device: {[' '.join(n) for n, _, _ in loose]}")
+    kept = []
+    for line in caps:
+        if floating & set(line.split()[1:3]):
+            cfloat += value(line.split()[3])
+        else:
+            kept.append(line)
+    caps = kept
     for k in sch:
         if k not in merged and sch[k][3] in UNDRAWN:
             merged[k] = {"schematic": True}
@@ -241,8 +255,9 @@ def main(cell, src, dst):
         out += lines(inst, flat) + [f".ends {sub}_drawn", ""]
     open(dst, "w").write("\n".join(out))
     fingers = sum(d.get("ng", 0) for d in merged.values())
-    print(f"{dst}: {fingers} fingers in {len(merged)} devices, {len(caps)} capacitors "
-          f"({100 * small / total if total else 0:.1f} % of the capacitance, under {CMIN * 1e15:g} fF, dropped)")
+    print(f"{dst}: {fingers} fingers in {len(merged)} devices, {len(caps)} capacitors; dropped: "
+          f"{100 * small / total if total else 0:.1f} % of the capacitance under {CMIN * 1e15:g} fF, "
+          f"{len(floating)} floating nets with {cfloat * 1e15:.1f} fF")
 
 
 if __name__ == "__main__":

@@ -141,19 +141,19 @@ gate strap of the quad drawn to the wrong phase and one load drawn a finger shor
 LVS. The two-tone IIP3 on the extracted blocks at tt has its own record, `doc/records/iip3_extracted.md`
 (`make iip3-extracted`).
 
-The transistors' P1dB comes from bench compression (one tone stepped by 2 dB from -40 dBm, LO running),
-their IIP3 from bench twotone's deck (2.44 and 2.45 GHz, intercept at -34 dBm, slope between -34 and -28
-dBm, three tone phases a level and a run with the tones off, so that the IF buffer's settling cancels),
-which bench model runs and prints beside the model's figures, so that the sign-off runs it once. The
-locked iip3 and p1db rows are the model's (bench model: block benches at the corner, then
-`model/trabim_model.sv` under Verilator); the model's self-test runs under Icarus and Verilator in `make
-test`. The bias's servo has its own bench, servo (its return ratio by double injection); bench startup
-starts both of the bias's loops from a supply ramp, a zero and an off state. Bench powerdown reads the off
-current from a transient with PD high, IREF fed by a PMOS mirror from VDD, and the gate lines' levels;
-bench wakeup reads the gain in one 50 ns window 2 us after PD falls (the bias settled at steps of up to
-10 ns, RF and LO started 5 ns before the window), the start-up from power-down and two toggles of PD; the
-datasheet's section 7 gives PD's timing. The review table with the runs behind each finding is
-`doc/design_review.rst`; the design failures met on the way and each lever's yield are in
+The transistors' P1dB comes from bench compression's deck (one tone at -40 dBm and in 2 dB steps from -22
+dBm, LO running), their IIP3 from bench twotone's deck (2.44 and 2.45 GHz, intercept at -34 dBm, slope
+between -34 and -28 dBm, three tone phases a level and a run with the tones off, so that the IF buffer's
+settling cancels); bench model runs both decks and prints their figures beside the model's, so that the
+sign-off runs each once a corner. The locked iip3 and p1db rows are the model's (bench model: block
+benches at the corner, then `model/trabim_model.sv` under Verilator); the model's self-test runs under
+Icarus and Verilator in `make test`. The bias's servo has its own bench, servo (its return ratio by double
+injection); bench startup starts both of the bias's loops from a supply ramp, a zero and an off state.
+Bench powerdown reads the off current from a transient with PD high, IREF fed by a PMOS mirror from VDD,
+and the gate lines' levels; bench wakeup reads the gain in one 50 ns window 2 us after PD falls (the bias
+settled at steps of up to 10 ns, RF and LO started 5 ns before the window), the start-up from power-down
+and two toggles of PD; the datasheet's section 7 gives PD's timing. The review table with the runs behind
+each finding is `doc/design_review.rst`; the design failures met on the way and each lever's yield are in
 `doc/design-notes.md`.
 
 ## Tools it needs

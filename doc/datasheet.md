@@ -82,13 +82,14 @@ carries, with the drawn core's transconductance (signoff/trabim_core.toml, one b
 | input P1dB on transistors, dBm | -15.55 | -17.00 | -16.76 | -15.75 | -16.78 | -16.97 | -16.41 |
 | core transconductance, mS (at least 9.8; 11.7 with low loads) | 12.49 | 10.97 | 11.93 | 13.72 | 12.58 | 10.79 | 12.43 |
 
-The two-tone figures are bench twotone's deck as bench model runs it at each corner; the same bench run
-alone on the extracted blocks at tt has its own record, `doc/records/iip3_extracted.md` (`make
-iip3-extracted`). The bench runs each tone level three times with the tones' phases turned by 120
-degrees, and once with the tones off, so that the IF buffer's slow settling cancels out of the products
-(design notes, note 41). Against run P, where the bias, loads and buffer were schematic, no figure of
-these tables moves by more than 0.06 dB but the LO leakage's worst sample (59.64 dB in run P), whose 30
-samples are other mismatch draws on the drawn blocks (design notes, note 78).
+The transistors' figures are benches twotone's and compression's decks as bench model runs them at each
+corner; bench twotone run alone on the extracted blocks at tt has its own record,
+`doc/records/iip3_extracted.md` (`make iip3-extracted`). The bench runs each tone level three times with
+the tones' phases turned by 120 degrees, and once with the tones off, so that the IF buffer's slow
+settling cancels out of the products (design notes, note 41). Against run P, where the bias, loads and
+buffer were schematic, no figure of these tables moves by more than 0.06 dB but the LO leakage's worst
+sample (59.64 dB in run P), whose 30 samples are other mismatch draws on the drawn blocks (design notes,
+note 78).
 
 ## 5. Linearity
 

@@ -662,3 +662,11 @@ sim`, `signoff run` on one block's configuration and scratch decks while drawing
     transient's own resolution, a thousandth of their 1 % bound: the tail current after start-up from
     power-down and after two toggles, 0.0001 to 0.0004 % of its operating point (run P 0.0000 to 0.0003
     %). Fix: none needed.
+80. **The bleed fault stopped at its build.** signoff planted bleed_multiplier in a copy and ran its build
+    (make layout): the core's script refused to write the GDS, "trabim_core ... leaves its floor-plan
+    outline", since the fault's extra source blocks take a row of their own above the core's outline
+    (104.4 um against 91.4 um), and the floor-plan check in layout/draw.py came after the patch was
+    written. A build that fails is no catch. Fix: the patch raises the core's outline in the floor plan
+    with the row, as a designer who drew the slip would have had to; the copy builds and the model bench
+    runs on the core with the 52 of 60 units (E, the patched script and extraction: xmb1 and xmb2 of
+    w = 520 um).
