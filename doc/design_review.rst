@@ -11,9 +11,9 @@ of the project's own after the build (B1), and the two reviews of the revision a
 to RC9). Each finding has its failing case, its severity, the fix or the reason for none, and the run
 that covers it. Figures name one of eight runs:
 
-- **L**: the sign-off run of the whole mixer drawn (``signoff run`` on ``signoff/trabim_core.toml``,
-  ``trabim_load.toml``, ``trabim_ifbuf.toml`` and ``trabim_bias.toml``, and on ``signoff/trabim.toml``
-  with ``--only spec``), the build of P with the loads, the IF buffer and the bias drawn: every bench on
+- **L**: the sign-off run of the whole mixer drawn, ``.ci/run`` on a clean clone (``make test``:
+  ``signoff run`` on ``signoff/trabim_core.toml``, ``trabim_load.toml``, ``trabim_ifbuf.toml`` and
+  ``trabim_bias.toml``, and on ``signoff/trabim.toml`` with the faults), the build of P with the loads, the IF buffer and the bias drawn: every bench on
   the four extracted blocks, only the top's wiring schematic; seven corners, figures from
   ``build/signoff/trabim/spec/values.csv``. The findings below keep the figures of the run that closed
   them; the datasheet's section 4 gives run L's.

@@ -43,15 +43,16 @@ datasheet is `doc/datasheet.md`.
 
 Each block is drawn by one short KLayout script in `layout/` that places the kit's PCells at fixed
 coordinates and wires them with explicit shapes (the primitives in `layout/draw.py`); `make layout` draws
-all four and extracts each with Magic (capacitance only). The blocks and their sign-off figures, from run
-L of the review table (`signoff run` on each block's configuration), are these:
+all four and extracts each with Magic (capacitance only); the benches simulate Magic's wiring less its
+capacitors under 0.1 fF and the resistor bodies' floating nets. The blocks and their sign-off figures,
+from run L of the review table (`signoff run` on each block's configuration), are these:
 
-| block | script | size, um | area, um2 | extracted wiring, fF | own row, over seven corners |
+| block | script | size, um | area, um2 | wiring simulated (Magic's), fF | own row, over seven corners |
 |---|---|---|---|---|---|
-| core | `trabim_core.py` | 151 x 93 | 14,108 | 778 | core transconductance 10.79 to 13.72 mS |
-| loads | `trabim_load.py` | 52.1 x 30.2 | 1,575 | 54 | differential resistance over two kit rppd 1.000 (0.98 to 1.02) |
-| IF buffer | `trabim_ifbuf.py` | 154 x 115.9 | 17,849 | 322 | gain into the IF load 0.912 to 0.928 (at least 0.9) |
-| bias | `trabim_bias.py` | 141.8 x 97.8 | 13,865 | 1,642 | I_R over 50 uA x 260 / rsh_rppd 0.883 to 1.000 (0.85 to 1.05) |
+| core | `trabim_core.py` | 151 x 93 | 14,108 | 763 (778) | core transconductance 10.79 to 13.72 mS |
+| loads | `trabim_load.py` | 52.1 x 30.2 | 1,575 | 28 (54) | differential resistance over two kit rppd 1.000 (0.98 to 1.02) |
+| IF buffer | `trabim_ifbuf.py` | 154 x 115.9 | 17,849 | 302 (322) | gain into the IF load 0.912 to 0.928 (at least 0.9) |
+| bias | `trabim_bias.py` | 141.8 x 97.8 | 13,865 | 1,553 (1,642) | I_R over 50 uA x 260 / rsh_rppd 0.883 to 1.000 (0.85 to 1.05) |
 
 Every block passes the kit's DRC with no marker and has no LU.b or wide-spacing finding in the project's
 own count; LVS matches the core, the loads and the bias. The IF buffer's LVS is open as a tool item of
@@ -93,28 +94,28 @@ pair's gates.
 
 ## Results
 
-All figures are from run L of the review table, the sign-off run of the whole mixer drawn: `signoff run`
-on each block's configuration, and on `signoff/trabim.toml` with `--only spec`, the latter's
-build/signoff/trabim/spec/values.csv; `.ci/run` runs the same with the faults. Every figure is
-**extracted**: each bench simulates the four drawn blocks from their layouts (Magic, capacitance only;
-`layout/extracted.py` merges each device's fingers under its schematic name and drops capacitors under
-0.1 fF), and only the top's wiring is schematic. Corners: the specification's tt, ss_hot, ss_cold,
+All figures are from run L of the review table, the sign-off run of the whole mixer drawn: `.ci/run` on a
+clean clone (`make test`: `signoff run` on each block's configuration, and on `signoff/trabim.toml` with
+the faults), figures from build/signoff/trabim/spec/values.csv. Every figure is **extracted**: each bench
+simulates the four drawn blocks from their layouts (Magic, capacitance only; `layout/extracted.py` merges
+each device's fingers under its schematic name and drops capacitors under 0.1 fF and each resistor body's
+floating net), and only the top's wiring is schematic. Corners: the specification's tt, ss_hot, ss_cold,
 ff_cold and the project's ss_hot_rlow, ff_hot_wcs and ff_hot_bcs (85 C, 1.08 V; low resistors, and fast
 devices with worst- and best-case passives). The table gives each row at each corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs | state |
 |---|---|---|---|---|---|---|---|---|---|
-| conversion gain, dB | 10 to 17 | 12.13 | 11.15 | 12.71 | 12.64 | 10.99 | 10.80 | 10.49 | met |
-| input P1dB on transistors, dBm | at least -20 | -15.55 | -17.00 | -16.76 | -15.75 | -16.78 | -16.97 | -16.41 | met |
-| two-tone IIP3 on transistors, dBm | at least -8 | -6.30 | -7.13 | -7.44 | -6.64 | -7.04 | -7.10 | -6.89 | met |
-| IM3 slope, dB/dB | 2.7 to 3.3 | 2.99 | 3.03 | 3.00 | 2.98 | 3.03 | 3.04 | 3.01 | met |
+| conversion gain, dB | 10 to 17 | 12.13 | 11.15 | 12.71 | 12.64 | 11.00 | 10.80 | 10.49 | met |
+| input P1dB on transistors, dBm | at least -20 | -15.55 | -17.00 | -16.76 | -15.75 | -16.78 | -16.96 | -16.41 | met |
+| two-tone IIP3 on transistors, dBm | at least -8 | -6.31 | -7.12 | -7.44 | -6.66 | -7.05 | -7.11 | -6.88 | met |
+| IM3 slope, dB/dB | 2.7 to 3.3 | 2.98 | 3.04 | 3.00 | 2.97 | 3.02 | 3.04 | 3.01 | met |
 | LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | 61.37 | - | - | - | - | - | - | met |
 | supply power, reference included, mW | at most 9 | 5.61 | - | - | - | - | - | - | met |
 | DSB noise figure, an estimate (stretch), dB | at most 12 | 7.42 | 8.49 | 6.66 | 6.40 | 7.92 | 8.71 | 8.28 | met, as an estimate |
 | core transconductance (trabim_core.toml), mS | 9.8; 11.7 with low loads | 12.49 | 10.97 | 11.93 | 13.72 | 12.58 | 10.79 | 12.43 | met |
-| IIP3 from the model, dBm | at least -8 | -6.30 | -7.13 | -7.44 | -6.65 | -7.05 | -7.12 | -6.90 | met |
-| input P1dB from the model, dBm | at least -20 | -16.92 | -16.94 | -18.39 | -17.62 | -16.67 | -16.89 | -16.50 | met |
-| model's gain less the transistors', dB | at most 1 | 0.004 | 0.011 | 0.010 | 0.000 | 0.008 | 0.006 | 0.002 | met |
+| IIP3 from the model, dBm | at least -8 | -6.31 | -7.12 | -7.44 | -6.67 | -7.05 | -7.11 | -6.89 | met |
+| input P1dB from the model, dBm | at least -20 | -16.92 | -17.01 | -18.39 | -17.63 | -16.68 | -16.92 | -16.50 | met |
+| model's gain less the transistors', dB | at most 1 | 0.004 | 0.011 | 0.009 | 0.000 | 0.008 | 0.006 | 0.002 | met |
 
 The power-down rows are the project's (the plan, "Beyond the specification", item 1), from the same run:
 
@@ -122,12 +123,12 @@ The power-down rows are the project's (the plan, "Beyond the specification", ite
 |---|---|---|---|---|---|---|---|---|---|
 | supply current with PD high, reference included, uA | 1 at tt, 10 hot | 0.054 | 0.131 | 0.0005 | 0.021 | 0.132 | 1.90 | 1.94 | met |
 | farthest gate line from its off rail with PD high, mV | at most 20 | 0.3 | 0.7 | 8.4 | 3.5 | 0.7 | 3.4 | 3.4 | met |
-| gain 2 us after PD falls less the settled gain, dB | at most 0.5 | 0.005 | 0.015 | 0.026 | 0.001 | 0.000 | 0.020 | 0.001 | met |
+| gain 2 us after PD falls less the settled gain, dB | at most 0.5 | 0.004 | 0.015 | 0.026 | 0.001 | 0.000 | 0.020 | 0.001 | met |
 | tail current after start-up from power-down, % from its operating point | at most 1 | 0.0003 | 0.0002 | 0.0002 | 0.0003 | 0.0002 | 0.0004 | 0.0001 | met |
 | the same after PD toggled twice, % | at most 1 | 0.0003 | 0.0002 | 0.0000 | 0.0003 | 0.0002 | 0.0004 | 0.0001 | met |
 
 Against run P, with the bias, loads and buffer schematic, no figure of the specification's rows moves by
-more than 0.06 dB, except the LO leakage's worst sample, 59.64 dB in run P (design notes, note 78); the
+more than 0.07 dB, except the LO leakage's worst sample, 59.64 dB in run P (design notes, note 78); the
 wake pulse runs 2 to 5 % longer on the drawn bias.
 
 The frontier figure, worst IIP3 plus least gain, is -7.44 dBm (ss_cold) plus 10.49 dB (ff_hot_bcs),

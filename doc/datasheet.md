@@ -57,17 +57,17 @@ The specification's conditions, and the corners at which every row is judged, ar
 ## 4. Results over corners
 
 The table gives each row of the specification at each corner, from run L, the sign-off run of the whole
-mixer drawn (`signoff run signoff/trabim.toml --only spec`, build/signoff/trabim/spec/values.csv; CI runs
-the same with the faults), with all four blocks extracted from their layouts. "Model" marks the rows that
-the specification takes from the real-number model, whose parameters the bench `model` measures at the
-same corner; "extracted" marks the rows on the transistors.
+mixer drawn (`.ci/run` on a clean clone: `make test`, which runs `signoff run signoff/trabim.toml`;
+build/signoff/trabim/spec/values.csv), with all four blocks extracted from their layouts. "Model" marks
+the rows that the specification takes from the real-number model, whose parameters the bench `model`
+measures at the same corner; "extracted" marks the rows on the transistors.
 
 | row | limit | source | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs | state |
 |---|---|---|---|---|---|---|---|---|---|---|
-| conversion gain, dB | 10 to 17 | extracted | 12.13 | 11.15 | 12.71 | 12.64 | 10.99 | 10.80 | 10.49 | met |
-| IIP3, dBm | at least -8 | model | -6.30 | -7.13 | -7.44 | -6.65 | -7.05 | -7.12 | -6.90 | met |
-| input P1dB, dBm | at least -20 | model | -16.92 | -16.94 | -18.39 | -17.62 | -16.67 | -16.89 | -16.50 | met |
-| model's gain less the transistors', dB | at most 1 | model | 0.004 | 0.011 | 0.010 | 0.000 | 0.008 | 0.006 | 0.002 | met |
+| conversion gain, dB | 10 to 17 | extracted | 12.13 | 11.15 | 12.71 | 12.64 | 11.00 | 10.80 | 10.49 | met |
+| IIP3, dBm | at least -8 | model | -6.31 | -7.12 | -7.44 | -6.67 | -7.05 | -7.11 | -6.89 | met |
+| input P1dB, dBm | at least -20 | model | -16.92 | -17.01 | -18.39 | -17.63 | -16.68 | -16.92 | -16.50 | met |
+| model's gain less the transistors', dB | at most 1 | model | 0.004 | 0.011 | 0.009 | 0.000 | 0.008 | 0.006 | 0.002 | met |
 | LO at the IF load under the LO at the pins, worst of 30 samples, dB | at least 35 | extracted | 61.37 | - | - | - | - | - | - | met |
 | supply power, reference included, mW | at most 9 | extracted | 5.61 | - | - | - | - | - | - | met |
 | DSB noise figure, an estimate, dB | at most 12 (stretch) | extracted | 7.42 | 8.49 | 6.66 | 6.40 | 7.92 | 8.71 | 8.28 | met, as an estimate |
@@ -77,9 +77,9 @@ carries, with the drawn core's transconductance (signoff/trabim_core.toml, one b
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| two-tone IIP3 on transistors, dBm | -6.30 | -7.13 | -7.44 | -6.64 | -7.04 | -7.10 | -6.89 |
-| IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.99 | 3.03 | 3.00 | 2.98 | 3.03 | 3.04 | 3.01 |
-| input P1dB on transistors, dBm | -15.55 | -17.00 | -16.76 | -15.75 | -16.78 | -16.97 | -16.41 |
+| two-tone IIP3 on transistors, dBm | -6.31 | -7.12 | -7.44 | -6.66 | -7.05 | -7.11 | -6.88 |
+| IM3 slope on transistors, dB/dB (2.7 to 3.3) | 2.98 | 3.04 | 3.00 | 2.97 | 3.02 | 3.04 | 3.01 |
+| input P1dB on transistors, dBm | -15.55 | -17.00 | -16.76 | -15.75 | -16.78 | -16.96 | -16.41 |
 | core transconductance, mS (at least 9.8; 11.7 with low loads) | 12.49 | 10.97 | 11.93 | 13.72 | 12.58 | 10.79 | 12.43 |
 
 The transistors' figures are benches twotone's and compression's decks as bench model runs them at each
@@ -87,7 +87,7 @@ corner; bench twotone run alone on the extracted blocks at tt has its own record
 `doc/records/iip3_extracted.md` (`make iip3-extracted`). The bench runs each tone level three times with
 the tones' phases turned by 120 degrees, and once with the tones off, so that the IF buffer's slow
 settling cancels out of the products (design notes, note 41). Against run P, where the bias, loads and
-buffer were schematic, no figure of these tables moves by more than 0.06 dB but the LO leakage's worst
+buffer were schematic, no figure of these tables moves by more than 0.07 dB but the LO leakage's worst
 sample (59.64 dB in run P), whose 30 samples are other mismatch draws on the drawn blocks (design notes,
 note 78).
 
@@ -128,7 +128,7 @@ phases at VLO), from run L:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | ff_hot_wcs | ff_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| I_R, uA | 50.0 | 44.4 | 40.1 | 50.7 | 53.1 | 44.4 | 53.2 |
+| I_R, uA | 50.0 | 44.3 | 40.1 | 50.7 | 53.1 | 44.4 | 53.2 |
 | I_R over 50 uA x 260 / rsh_rppd | 1.00 | 0.98 | 0.88 | 0.91 | 0.96 | 0.98 | 0.96 |
 | binding limb | clamp | servo | clamp | clamp | servo | servo | servo |
 | tail current from 30 I_R, % | +0.2 | +0.3 | -2.3 | -0.0 | +0.3 | +2.2 | +2.2 |
@@ -141,7 +141,7 @@ The stack at ss_hot, from the ground up: tail 0.159 V, pair at the lowest X 0.19
 cycle 0.027 V, on switch at the highest X 0.282 V, loads 0.420 V, in all 1.08 V. Every bias device held
 saturated keeps at least 9 mV over PSP's vdss (MN5 at ss_hot_rlow); the replicas at the tail's knee and
 the diodes stand apart (design notes 47 and 48). The bias starts from a supply ramp and from zero and off
-states within 1e-4 % at 20 us (bench startup); the servo's phase margin is 83 to 101 degrees (bench
+states within 3e-4 % at 20 us (bench startup); the servo's phase margin is 83 to 101 degrees (bench
 servo), the older bias loop's return ratio at most 0.071 (bench startup). Supply power at tt is 5.61 mW,
 the reference included.
 
@@ -165,8 +165,8 @@ at every corner are from run L (section 4), benches powerdown and wakeup:
 | farthest gate line from its off rail with PD high, mV (at most 20) | 0.3 | 0.7 | 8.4 | 3.5 | 0.7 | 3.4 | 3.4 |
 | power-down entry, PD rising to under 10 uA, ns | 96 | 146 | 106 | 65 | 146 | 131 | 108 |
 | wake pulse, PD falling to WK through 0.5 V, us | 0.89 | 1.07 | 1.42 | 0.70 | 0.65 | 1.06 | 0.53 |
-| conversion gain 2 us after PD falls, dB | 12.133 | 11.167 | 12.738 | 12.643 | 10.995 | 10.824 | 10.493 |
-| the same less the settled mixer's, dB (at most 0.5) | 0.005 | 0.015 | 0.026 | 0.001 | 0.000 | 0.020 | 0.001 |
+| conversion gain 2 us after PD falls, dB | 12.133 | 11.167 | 12.739 | 12.643 | 10.996 | 10.824 | 10.493 |
+| the same less the settled mixer's, dB (at most 0.5) | 0.004 | 0.015 | 0.026 | 0.001 | 0.000 | 0.020 | 0.001 |
 
 The gain is read in one 50 ns window at 2 us after PD falls, RF and LO starting 5 ns before it, against
 bench conversion's measure of the settled mixer in the same deck. From the power-down state the tail
@@ -219,10 +219,10 @@ I_D; commutation by the LO's sign with the switching factor c(A_LO), which holds
 rl || cl per side; the limit x/(1 + |x/V_lim|^p)^(1/p); the buffer a_buf; the supply current i_dd. Its
 parameters come from bench `model` at each corner (`model_params.txt` in its run folder): a3 from the
 transistors' two-tone run, the DC fit printed beside it; c from the core's IF current in the running
-mixer; V_lim and p fitted to the transistors' compression with a3 and the clip active. At every corner the
-fit leaves V_lim at its bound: a3 and the clip alone compress the model, whose P1dB lies within 0.1 dB of
-the transistors' at the hot corners and 1.3 to 1.9 dB under them at tt and the cold ones (design notes,
-note 37). The model's conversion ran 400 to 600 times faster than the transistors' (bench model at tt
+mixer; V_lim and p fitted to the transistors' compression with a3 and the clip active. In run L the fit
+leaves V_lim at its bound at five corners, where a3 and the clip alone compress the model, and sets it at
+0.54 V (ss_hot) and 0.64 V (ff_hot_wcs); the model's P1dB lies within 0.1 dB of the transistors' at the
+four hot corners and 1.4 to 1.9 dB under them at tt and the cold ones (design notes, note 37). The model's conversion ran 400 to 600 times faster than the transistors' (bench model at tt
 before the revision, run_time_ratio 0.0024 and 0.0017 in two runs; the ratio moves with the machine's
 load).
 
@@ -232,20 +232,22 @@ Each block is drawn by one short KLayout script in `layout/` (`make layout` draw
 and signed off alone by its configuration of kind analog: the kit's DRC, LVS, Magic's extraction with
 capacitance only, the project's count of the latch-up tie rule LU.b and of the wide-metal spacing rules,
 and one row on the block alone at the seven corners. The table gives each block's figures from run L
-(`signoff run signoff/CELL.toml`).
+(`make test` runs `signoff run signoff/CELL.toml` for each).
 
-| block | size, um | area, um2 | extracted wiring, fF | DRC markers | LVS | LU.b, wide spacing | own row | limits | tt | worst |
+| block | size, um | area, um2 | wiring simulated (Magic's), fF | DRC markers | LVS | LU.b, wide spacing | own row | limits | tt | worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| trabim_core | 151 x 93 | 14,108 | 778 | 0 | matched | 0, 0 | transconductance, mS | 9.8; 11.7 low loads | 12.49 | 10.79 ff_hot_wcs |
-| trabim_load | 52.1 x 30.2 | 1,575 | 54 | 0 | matched | 0, 0 | differential resistance over two kit rppd | 0.98 to 1.02 | 1.000 | 1.000 |
-| trabim_ifbuf | 154 x 115.9 | 17,849 | 322 | 0 | open (tool), stand-in matched | 0, 0 | gain into the IF load | at least 0.9 | 0.922 | 0.912 ff_hot_bcs |
-| trabim_bias | 141.8 x 97.8 | 13,865 | 1,642 | 0 | matched | 0, 0 | I_R over 50 uA x 260 / rsh_rppd | 0.85 to 1.05 | 1.000 | 0.883 ss_cold |
+| trabim_core | 151 x 93 | 14,108 | 763 (778) | 0 | matched | 0, 0 | transconductance, mS | 9.8; 11.7 low loads | 12.49 | 10.79 ff_hot_wcs |
+| trabim_load | 52.1 x 30.2 | 1,575 | 28 (54) | 0 | matched | 0, 0 | differential resistance over two kit rppd | 0.98 to 1.02 | 1.000 | 1.000 |
+| trabim_ifbuf | 154 x 115.9 | 17,849 | 302 (322) | 0 | open (tool), stand-in matched | 0, 0 | gain into the IF load | at least 0.9 | 0.922 | 0.912 ff_hot_bcs |
+| trabim_bias | 141.8 x 97.8 | 13,865 | 1,553 (1,642) | 0 | matched | 0, 0 | I_R over 50 uA x 260 / rsh_rppd | 0.85 to 1.05 | 1.000 | 0.883 ss_cold |
 
-The loads' row reads 1.000 because the extracted netlist holds each load's two fingers as one device of
-their summed width and no wiring resistance; a load drawn a finger short stops at LVS first (the planted
-fault load_finger). signoff's LVS stops on the kit's isolbox in the buffer's schematic; the buffer's
-extraction, which Magic and netgen match against the schematic less its four isolboxes, stands in
-(`signoff/pending`, a tool item). Each block's layout follows.
+The simulated wiring is Magic's less its capacitors under 0.1 fF and each resistor body's floating net
+with its capacitors, nearly all to VSS (design notes, notes 77 and 81). The loads' row reads 1.000 because
+the extracted netlist holds each load's two fingers as one device of their summed width and no wiring
+resistance; a load drawn a finger short stops at LVS first (the planted fault load_finger). signoff's LVS
+stops on the kit's isolbox in the buffer's schematic; the buffer's extraction, which Magic and netgen
+match against the schematic less its four isolboxes, stands in (`signoff/pending`, a tool item). Each
+block's layout follows.
 
 The core: the RF coupling caps left and right, the tails in two matched rows under Rdeg, the pair in one
 interdigitated row with dummies, the quad in two common-centroid rows (ABBA over BAAB), the LO coupling

@@ -581,9 +581,10 @@ corner is named.
 The plan's section "Beyond the specification", item 1: each block drawn by its own script
 (`layout/trabim_load.py`, `trabim_ifbuf.py`, `trabim_bias.py`) and signed off alone
 (signoff/trabim_load.toml, trabim_ifbuf.toml, trabim_bias.toml); then the whole mixer on the four
-extracted blocks. "L" is the sign-off run of this work (`signoff run` on the four blocks'
-configurations, and on signoff/trabim.toml with `--only spec`, seven corners); "E" are runs of `signoff
-sim`, `signoff run` on one block's configuration and scratch decks while drawing.
+extracted blocks. "L" is the sign-off run of this work (`.ci/run` on a clean clone: `make test`, which
+runs `signoff run` on the four blocks' configurations and on signoff/trabim.toml with the faults, seven
+corners); "E" are runs of `signoff sim`, `signoff run` on one block's configuration or on
+signoff/trabim.toml with `--only spec`, and scratch decks while drawing.
 
 67. **The loads' fingers: two of 2 um, not four of 1 um.** Each load is drawn as parallel fingers, placed
     D A B D [cap] D B A D about the axis, so both loads' centroids sit on it. In the kit's model (E, a
@@ -658,10 +659,11 @@ sim`, `signoff run` on one block's configuration and scratch decks while drawing
     1.42 us at ss_cold (1.36), 0.53 us at ff_hot_bcs (0.51). RWD is drawn as 15 rhigh segments whose
     ends add 0.9 % (note 74), and its chain carries 128 fF of wiring, 34 fF of it on pd2, against the 2
     pF MIM cap that sets the delay. The wake-up row reads the gain 2 us after PD falls and holds
-    (0.026 dB at most, ss_cold). Two of the project's rows move by more than 10 % while staying at the
-    transient's own resolution, a thousandth of their 1 % bound: the tail current after start-up from
-    power-down and after two toggles, 0.0001 to 0.0004 % of its operating point (run P 0.0000 to 0.0003
-    %). Fix: none needed.
+    (0.026 dB at most, ss_cold). Three of the project's rows move by more than 10 % while staying at the
+    transients' own resolution, under a thousandth of their 1 % bound: the tail current after start-up
+    from power-down and after two toggles, 0.0001 to 0.0004 % of its operating point (run P 0.0000 to
+    0.0003 %), and the bias's start-up at ss_cold, 0.00024 % at 20 us (under 0.0001 % in run P). Fix:
+    none needed.
 80. **The bleed fault stopped at its build.** signoff planted bleed_multiplier in a copy and ran its build
     (make layout): the core's script refused to write the GDS, "trabim_core ... leaves its floor-plan
     outline", since the fault's extra source blocks take a row of their own above the core's outline
@@ -670,3 +672,21 @@ sim`, `signoff run` on one block's configuration and scratch decks while drawing
     with the row, as a designer who drew the slip would have had to; the copy builds and the model bench
     runs on the core with the 52 of 60 units (E, the patched script and extraction: xmb1 and xmb2 of
     w = 520 um).
+81. **CI took 27.6 minutes on the drawn blocks.** Every bench runs on the four extracted blocks, and the
+    mixer's sign-off alone would have passed the 30 minutes: at -j 8 its rows took 1488 s (E, with
+    --only spec) against 939 s in the CI run of note 66, and in this work's first CI run bench
+    compression (seven corners, 2 dB steps from -40 dBm) took a quarter of the rows' time and bench
+    model, which runs the twotone and compression decks itself at each corner, two fifths. Three
+    levers, none of which moves a figure of the transistors by more than 0.03 dB: the rows iip3_transistors, im3_slope,
+    p1db_transistors and rv1_if_swing_m20 take the figures that bench model prints from those decks, so
+    that each deck runs once a corner (benches twotone and compression stay for make demo); bench
+    compression's deck skips -38 to -24 dBm, which no figure reads (P1dB -15.55 dBm at tt, bracketed by
+    -16 and -14 dBm as before; the model's fit, on -22 to -14 dBm in place of -22, -19, -17, -15 and -13
+    dBm, moves its P1dB by 0.07 dB at most, at ss_hot, where V_lim is fitted); and
+    layout/extracted.py drops each resistor body's floating net, which Magic ties to ground through 1e15
+    ohm, with its capacitors (89 fF in the bias, nearly all to VSS; the gain moves by 0.0005 dB). Run L:
+    1656 s, of which the layouts, the model's self-test and the four blocks' sign-offs 81 s, the mixer's
+    rows 903 s and its three faults 672 s, the bleed fault's seven model benches the longest. A fourth
+    lever was measured and not taken: the bias's rhigh and rppd chains merged into one device each (52
+    segments into 14) run each bench 18 % faster (E, three runs each), but drop the contact heads that
+    the drawn segments add, about 160 ohm a head on rhigh (note 74).
