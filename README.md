@@ -1,26 +1,26 @@
 # Trabim
 
-Trabim is product IP: a 2.4 GHz current-bleeding double-balanced Gilbert-cell downconversion mixer for
-the receiver of a low-IF radio on IHP SG13G2, in sg13_lv MOS from a 1.2 V supply (1.08 to 1.32 V, -40 to
-85 C). RF 2.44 GHz from a 100 ohm differential source, LO 2.42 GHz (0.8 Vpp a side through 50 ohm), IF
-20 MHz into 1 pF || 10 kohm. PMOS bleed sources inject 65% of the transconductor current into the quad's
-source nodes, so the switches and the rppd loads carry only the rest. The tails run at their knee, and
-the bias makes their current follow the rppd resistors' corner, so the loads' drop holds from corner to
-corner. A CMOS pin PD powers it down (0.05 uA at tt, 1.94 uA at most at the hot corners, the reference
-included) and it wakes within 2 us of PD falling.
+Trabim is product IP: a 2.4 GHz current-bleeding double-balanced Gilbert-cell downconversion mixer for the
+receiver of a low-IF radio on IHP SG13G2, in sg13_lv MOS from a 1.2 V supply (1.08 to 1.32 V, -40 to 85
+C). RF 2.44 GHz from a 100 ohm differential source, LO 2.42 GHz (0.8 Vpp a side through 50 ohm), IF 20 MHz
+into 1 pF || 10 kohm. PMOS bleed sources inject 65% of the transconductor current into the quad's source
+nodes, so the switches and the rppd loads carry only the rest. The tails run at their knee, and the bias
+makes their current follow the rppd resistors' corner, so the loads' drop holds from corner to corner. A
+CMOS pin PD powers it down (0.05 uA at tt, 1.94 uA at most at the hot corners, the reference included; run
+L of the review table) and it wakes within 2 us of PD falling.
 
-State: every part of the specification is built. The whole circuit is in transistors, and all four of
-its blocks are drawn, each by a short script of its own: the core (transconductor, bleed sources and
-quad), the loads, the IF buffer and the bias with its power-down logic. Each block is signed off alone
-(DRC, LVS, the project's latch-up and wide-spacing counts, one row on that block), and every row of the
-mixer is simulated on the four extracted blocks, with nothing schematic but the top's wiring; the
-real-number model takes its parameters from block benches at each corner. Every row of the specification
-is met at every corner, the IIP3 with at least 0.5 dB to spare; the worst IIP3 plus the least gain over
-the seven corners, the frontier figure, is 3.05 dB (1.27 dB before the revision after the corners). The
-power-down pin of the plan's section "Beyond the specification" is built: its off current, its gate
-levels and its wake-up are rows of the project, met at every corner, with a planted fault that inverts
-PD's polarity. `signoff/pending` holds one item of signoff itself (its LVS refuses the kit's isolation
-box, which the IF buffer uses; a stand-in check runs) and two of the plan's targets for the X node. The
+State: every part of the specification is built. The whole circuit is in transistors, and all four of its
+blocks are drawn, each by a short script of its own: the core (transconductor, bleed sources and quad),
+the loads, the IF buffer and the bias with its power-down logic. Each block is signed off alone (DRC, LVS,
+the project's latch-up and wide-spacing counts, one row on that block), and every row of the mixer is
+simulated on the four extracted blocks, with nothing schematic but the top's wiring; the real-number model
+takes its parameters from block benches at each corner. Every row of the specification is met at every
+corner, the IIP3 with at least 0.5 dB to spare; the worst IIP3 plus the least gain over the seven corners,
+the frontier figure, is 3.05 dB in run L (1.27 dB in run S1, before the revision after the corners). The
+power-down pin of the plan's section "Beyond the specification" is built: its off current, its gate levels
+and its wake-up are rows of the project, met at every corner, with a planted fault that inverts PD's
+polarity. `signoff/pending` holds one item of signoff itself (its LVS refuses the kit's isolation box,
+which the IF buffer uses; a stand-in check runs) and two of the plan's targets for the X node. The
 datasheet is `doc/datasheet.md`.
 
 ## Block diagram

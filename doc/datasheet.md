@@ -16,8 +16,9 @@ a wake pulse made inside the bias brings it back within 2 us of PD falling (sect
 
 The blocks, one subcircuit a file in `cells/`, are shown below. Each of the four is drawn by a script of
 its own (section 11): the core (trabim_core: the transconductor, bleed sources and quad with their
-coupling caps and bias resistors), the loads, the IF buffer and the bias; every figure of sections 4 to 8
-comes from the four extracted blocks, with only the top's wiring schematic.
+coupling caps and bias resistors), the loads, the IF buffer and the bias; every figure of run L in
+sections 4 to 8 comes from the four extracted blocks, with only the top's wiring schematic; the earlier
+runs named beside a figure had the core alone drawn.
 
 ```
  IREF, PD -> trabim_bias -> VBN VBNC VBP VBPC VRF VLO; GP GN (wake switches); WKB PDI -> trabim_ifbuf
@@ -179,7 +180,7 @@ read at the operating point, hold after power-down. The timing an integrator nee
 | PD rises: supply current under 10 uA | at most 146 ns |
 | PD falls: conversion gain within 0.5 dB of its settled value | 2 us (read there: within 0.026 dB) |
 | PD held high before it falls again | 5 us as tested; a shorter power-down charges the pulse's delay only in part and shortens the pulse (not measured) |
-| VDD rises with PD low | no wake pulse: the bias starts by its start-up paths, within 1 % 0.5 us after a 5 us supply ramp ends and 3.3 us after a start from zero with VDD up, at tt (bench startup, run P); hold PD high while VDD rises and release it to wake within 2 us |
+| VDD rises with PD low | no wake pulse: the bias starts by its start-up paths, within 1 % 0.5 us after a 5 us supply ramp ends and 3.4 us after a start from zero with VDD up, at tt (bench startup, run L); hold PD high while VDD rises and release it to wake within 2 us |
 
 ## 8. Noise figure
 
